@@ -1,0 +1,125 @@
+int1_step: bd_int1 amplifier gain from a clocked transient ramp, CMFB running
+* Rows: int1_gain (int1_step.gain_db, locked), int1_window (int1_step.gain_min_db, own, R1).
+* How (architecture.md, Corners, benches and rows): dp = dn = vcm throughout. 40 cycles of zero
+* input let the CMFB settle; 11 cycles of -0.25 V a side drive the output to about -0.5 V a side;
+* then 100 cycles of +0.05 V a side ramp the output up by 10 mV a side a cycle through +-0.45 V.
+* vout and the summing nodes are sampled at each phi2 end (1 ns before p2 falls).
+* gain_db = 20 log10(-d vout_dm / d vsum_dm) between the two samples around vout_dm = 0;
+* gain_min_db = the least such neighbour gain with both samples within +-0.37 V a side.
+* The s(x) table for the model: lines "sx <vout a side, V> <vsum a side, V> <vout cm, V>"
+* (a side = half the differential value), one per sample in +-0.45 V a side.
+* Also printed: idd_ua (block supply current, mean over the settled zero-input cycles 30 to 40)
+* and vocm_mv (worst |output CM - vcm| over the table's samples).
+.param mode=0 xin=0.5
+.param tper = {mode == 0 ? 390.625n : 3.90625u}
+.param tz = {40*tper}
+.param tdr = {51*tper}
+.param tend = {152*tper}
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8 rshunt=1e12
+
+Vdd     vdd    0  {vdd}
+Vss     vss    0  0
+Vcm     vcm    0  {vcm}
+Vmode   mode   0  {mode*vdd}
+* DAC levels at vcm
+Vdp     dp     0  {vcm}
+Vdn     dn     0  {vcm}
+* input a side: 0 until tz, -0.25 V until tdr, then +0.05 V; changes in mid-phi2
+Vip     inp    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm-0.25} {tdr+tper/4} {vcm-0.25} {tdr+tper/4+1n} {vcm+0.05})
+Vin     inn    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm+0.25} {tdr+tper/4} {vcm+0.25} {tdr+tper/4+1n} {vcm-0.05})
+* phases: phi2 = clk low first half, phi1 second half; 1 ns edges; p1/p2 fall 1 ns before
+* p1d/p2d; 2 ns from p1d/p2d low to the other phase's rise
+Vp2     p2     0  PULSE(0 {vdd} 0 1n 1n {tper/2-5n} {tper})
+Vp2d    p2d    0  PULSE(0 {vdd} 0 1n 1n {tper/2-4n} {tper})
+Vp1     p1     0  PULSE(0 {vdd} {tper/2} 1n 1n {tper/2-5n} {tper})
+Vp1d    p1d    0  PULSE(0 {vdd} {tper/2} 1n 1n {tper/2-4n} {tper})
+Vp2b    p2b    0  PULSE({vdd} 0 0 1n 1n {tper/2-5n} {tper})
+Vp2db   p2db   0  PULSE({vdd} 0 0 1n 1n {tper/2-4n} {tper})
+Vp1b    p1b    0  PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-5n} {tper})
+Vp1db   p1db   0  PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-4n} {tper})
+* next stage's sampling load (CS2 0.2 pF and its switches), held as a fixed load
+CLP     outp   vcm  0.22p
+CLN     outn   vcm  0.22p
+
+Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
+.ic v(sp)={vcm} v(sn)={vcm} v(xdut.g)={vcm} v(xdut.cfl)={vcm}
+
+.tran {tper/200} {tend} 0 {tper/100}
+.csparam tp = {tper}
+.csparam vmid = {vcm}
+
+.control
+save v(outp) v(outn) v(sp) v(sn) i(vdd)
+run
+* supply current over settled zero-input cycles 30 to 40
+let ta = 30*tp
+let tb = 40*tp
+meas tran iavg avg i(vdd) from=$&ta to=$&tb
+let idd_ua = -iavg*1e6
+* samples at each phi2 end of the ramp, cycles 52 to 151
+let n = 100
+let vo = vector(n)
+let vs = vector(n)
+let vc = vector(n)
+let k = 0
+while k < n
+  let te = (52 + k)*tp + tp/2 - 5e-9
+  meas tran op1 find v(outp) at=$&te
+  meas tran on1 find v(outn) at=$&te
+  meas tran sp1 find v(sp) at=$&te
+  meas tran sn1 find v(sn) at=$&te
+  let vo[k] = (op1 - on1)/2
+  let vs[k] = (sp1 - sn1)/2
+  let vc[k] = (op1 + on1)/2
+  let k = k + 1
+end
+* table, gain around the balanced output, least gain over +-0.37 V a side
+let g0 = -1
+let gmin = 1e9
+let cmw = 0
+let nin = 0
+let k = 0
+while k < n
+  if abs(vo[k]) <= 0.45
+    let a = vo[k]
+    let b = vs[k]
+    let c = vc[k]
+    echo "sx $&a $&b $&c"
+    let e = abs(c - vmid)
+    if e > cmw
+      let cmw = e
+    end
+  end
+  if k < n - 1
+    let dv = vo[k+1] - vo[k]
+    let ds = vs[k+1] - vs[k]
+    let gl = -1
+    if ds < 0
+      let gl = -dv/ds
+    end
+    if vo[k] <= 0 & vo[k+1] > 0
+      let g0 = gl
+    end
+    if abs(vo[k]) <= 0.37 & abs(vo[k+1]) <= 0.37
+      let nin = nin + 1
+      if gl < gmin
+        let gmin = gl
+      end
+    end
+  end
+  let k = k + 1
+end
+if g0 <= 0
+  echo "Error: no gain at the balanced output (output did not cross 0 with a falling summing node)"
+  quit 1
+end
+if nin < 60 | gmin <= 0
+  echo "Error: the ramp did not cover +-0.37 V a side with a valid gain"
+  quit 1
+end
+let gain_db = 20*log10(g0)
+let gain_min_db = 20*log10(gmin)
+let vocm_mv = cmw*1e3
+print gain_db gain_min_db idd_ua vocm_mv
+.endc
+.end

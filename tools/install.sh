@@ -1,0 +1,23 @@
+#!/usr/bin/env bash
+# Installs what botdelta uses on a fresh machine of this project's kind (Debian, run as root).
+# The tools that come with the machine (ngspice, the SKY130 kit under PDK_ROOT, and `signoff`)
+# are checked for; a missing one fails here, loudly, rather than later as a skipped check.
+set -euo pipefail
+need_apt=()
+for tool in make patch rsync; do
+  command -v "$tool" >/dev/null 2>&1 || need_apt+=("$tool")
+done
+if ((${#need_apt[@]})); then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
+fi
+missing=()
+for tool in ngspice signoff; do
+  command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+done
+[ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || missing+=("the SKY130 kit under PDK_ROOT")
+if ((${#missing[@]})); then
+  echo "install: missing ${missing[*]}: this machine is not of the project's kind" >&2
+  exit 1
+fi
+echo "install: make patch rsync ngspice signoff and the SKY130 kit are present"
