@@ -76,7 +76,8 @@ while k < ncnt
   let k = k + 1
 end
 let t1 = t0 + ncnt*tp
-meas tran pavg avg par('-v(vdd)*i(vdd)') from=$&t0 to=$&t1
+let pw = -v(vdd)*i(vdd)
+meas tran pavg avg pw from=$&t0 to=$&t1
 let ones_err = abs(ones/ncnt - (1 + xdc)/2)
 let power_uw = pavg*1e6
 let int1_vocm_mv = cm1*1e3

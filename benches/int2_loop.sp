@@ -1,0 +1,258 @@
+int2_loop: bd_int2 phi2 differential loop gain about the running operating point (design review R6)
+* Row: int2_pm (int2_loop.pm_deg, locked, >= 60 deg). Also printed: ugf_hz (the crossing), the
+* operating point (vctl_v, vocm_v, dvop_mv) and pm_bare_deg (the same loop without the external load).
+* How (architecture.md, Corners, benches and rows; design review R6):
+* 1. Clocked transient of 64 cycles at the steady {vdd}, inputs and dp = dn at vcm, outputs loaded
+*    by the comparator's input (10 fF to vss); it ends 5 ns before p2 falls in cycle 64 (phi2, settled).
+* 2. The end values of vctl, outp, outn, sp, sn are read; vctl and the CI voltages (sp - outp,
+*    sn - outn) become the values of hold sources.
+* 3. The phases are frozen in phi2 (p2, p2d = vdd; p1, p1d = 0), vctl is held by a source (1 Ohm),
+*    each CI by a source in series with 1 GOhm across it; op fails the run if outp, outn, sp or sn
+*    sits more than 5 mV from the transient's value.
+* 4. The cell's summing and output nodes are internal to one net each (gates, CI and CS top plates
+*    share sp), so the loop cannot be cut in a wire. Two AC runs inject a differential test current,
+*    first into sp/sn, then into outp/outn (DC 0: the operating point is untouched), and give the
+*    differential two-port Z of the whole loop with its loads. The amplifier is the only
+*    non-reciprocal part, so the return ratio for its transconductance gm = y21 - y12 is
+*        T = -gm y12 / (y11 y22 - y12^2) = z12 (z12 - z21) / (z11 z22 - z12^2)
+*    (Bode's return ratio; 1 + T = det Y / det Yp, Yp the two-port without gm). ugf_hz = the first
+*    fall of |T| through 1; pm_deg = 180 + arg T there, the phase unwrapped from T(DC) > 0.
+*    pm_bare_deg removes the external load (y22 - j w CL/2) to show the cell's own phi2 load.
+.param mode=0 xin=0.5
+.param tper = {mode == 0 ? 390.625n : 3.90625u}
+.param ncyc = 64
+.param tend = {ncyc*tper + tper/2 - 5n}
+.param cload = 10f
+.options reltol=1e-5 abstol=1e-14 vntol=1e-8
+
+Vdd     vdd    0  {vdd}
+Vss     vss    0  0
+Vcm     vcm    0  {vcm}
+Vmode   mode   0  {mode*vdd}
+* inputs and DAC levels at vcm
+Vip     inp    0  {vcm}
+Vin     inn    0  {vcm}
+Vdp     dp     0  {vcm}
+Vdn     dn     0  {vcm}
+* phases: unit pulses (phi2 = clk low first half, phi1 second half; 1 ns edges; p1/p2 fall 1 ns
+* before p1d/p2d; 2 ns from p1d/p2d low to the other's rise) scaled by vdd; hold = 1 freezes phi2
+Vhold   hold   0  0
+Vk2     k2     0  PULSE(0 1 0 1n 1n {tper/2-5n} {tper})
+Vk2d    k2d    0  PULSE(0 1 0 1n 1n {tper/2-4n} {tper})
+Vk1     k1     0  PULSE(0 1 {tper/2} 1n 1n {tper/2-5n} {tper})
+Vk1d    k1d    0  PULSE(0 1 {tper/2} 1n 1n {tper/2-4n} {tper})
+Bp2     p2     0  V = {vdd}*max(v(k2), v(hold))
+Bp2d    p2d    0  V = {vdd}*max(v(k2d), v(hold))
+Bp1     p1     0  V = {vdd}*v(k1)*(1 - v(hold))
+Bp1d    p1d    0  V = {vdd}*v(k1d)*(1 - v(hold))
+Bp2b    p2b    0  V = {vdd}*(1 - max(v(k2), v(hold)))
+Bp2db   p2db   0  V = {vdd}*(1 - max(v(k2d), v(hold)))
+Bp1b    p1b    0  V = {vdd}*(1 - v(k1)*(1 - v(hold)))
+Bp1db   p1db   0  V = {vdd}*(1 - v(k1d)*(1 - v(hold)))
+* next stage: the comparator's input pair (a few fF of gate and wiring)
+CLP     outp   vss  {cload}
+CLN     outn   vss  {cload}
+* holds, open during the transient (1e18 Ohm); set after it: vctl through 1 Ohm, each CI through 1 GOhm
+Vctlh   vctlh  0    {vcm}
+Rctlh   vctl   vctlh  1e18
+Vcip    cip    outp 0
+Rcip    sp     cip  1e18
+Vcin    cin    outn 0
+Rcin    sn     cin  1e18
+* differential test currents for the two-port (DC 0); + into sp and outp, out of sn and outn
+Iis     sn     sp   DC 0 AC 0
+Iio     outn   outp DC 0 AC 0
+
+Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int2
+.ic v(sp)={vcm} v(sn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.g)={vcm} v(xdut.cfl)={vcm} v(xdut.y)={vcm}
+
+.tran {tper/200} {tend} 0 {tper/100}
+.csparam tp = {tper}
+.csparam cl = {cload}
+
+.control
+save v(outp) v(outn) v(sp) v(sn) v(vctl) v(xdut.h1) v(xdut.f1) v(xdut.o2p) v(xdut.o2n) v(xdut.h2) v(xdut.f2) v(xdut.y) v(xdut.g) v(xdut.cfl) v(xdut.vh2) v(xdut.vf2) v(xdut.crbp) v(xdut.crtp) v(xdut.cxlp) v(xdut.tpp) v(xdut.bpp)
+run
+* --- 1, 2: the end of phi2 in cycle 64, and one cycle earlier (settling) ---
+let nl = length(v(outp)) - 1
+let op_t = v(outp)[nl]
+let on_t = v(outn)[nl]
+let sp_t = v(sp)[nl]
+let sn_t = v(sn)[nl]
+let vctl_v = v(vctl)[nl]
+let te = time[nl] - tp
+meas tran op_e find v(outp) at=$&te
+meas tran on_e find v(outn) at=$&te
+meas tran ctl_e find v(vctl) at=$&te
+let dcm_mv = 1e3*abs((op_t + on_t)/2 - (op_e + on_e)/2)
+let dctl_mv = 1e3*abs(vctl_v - ctl_e)
+if dcm_mv > 1 | dctl_mv > 1
+  echo "Error: the transient is not settled (output CM moved $&dcm_mv mV, vctl $&dctl_mv mV in the last cycle)"
+  quit 1
+end
+let e_h1 = v(xdut.h1)[nl]
+set e_h1 = "$&e_h1"
+let e_f1 = v(xdut.f1)[nl]
+set e_f1 = "$&e_f1"
+let e_o2p = v(xdut.o2p)[nl]
+set e_o2p = "$&e_o2p"
+let e_o2n = v(xdut.o2n)[nl]
+set e_o2n = "$&e_o2n"
+let e_h2 = v(xdut.h2)[nl]
+set e_h2 = "$&e_h2"
+let e_f2 = v(xdut.f2)[nl]
+set e_f2 = "$&e_f2"
+let e_y = v(xdut.y)[nl]
+set e_y = "$&e_y"
+let e_g = v(xdut.g)[nl]
+set e_g = "$&e_g"
+let e_cfl = v(xdut.cfl)[nl]
+set e_cfl = "$&e_cfl"
+let e_vh2 = v(xdut.vh2)[nl]
+set e_vh2 = "$&e_vh2"
+let e_vf2 = v(xdut.vf2)[nl]
+set e_vf2 = "$&e_vf2"
+let e_crbp = v(xdut.crbp)[nl]
+set e_crbp = "$&e_crbp"
+let e_crtp = v(xdut.crtp)[nl]
+set e_crtp = "$&e_crtp"
+let e_cxlp = v(xdut.cxlp)[nl]
+set e_cxlp = "$&e_cxlp"
+let e_tpp = v(xdut.tpp)[nl]
+set e_tpp = "$&e_tpp"
+let e_bpp = v(xdut.bpp)[nl]
+set e_bpp = "$&e_bpp"
+let vcip_v = sp_t - op_t
+let vcin_v = sn_t - on_t
+* the next analyses open new plots: keep the transient's values as variables
+set op_t = "$&op_t"
+set on_t = "$&on_t"
+set sp_t = "$&sp_t"
+set sn_t = "$&sn_t"
+set vctl_t = "$&vctl_v"
+set dcm_t = "$&dcm_mv"
+* --- 3: hold and re-solve the operating point in phi2 ---
+alter vhold = 1
+alter vctlh = $&vctl_v
+alter rctlh = 1
+alter vcip = $&vcip_v
+alter vcin = $&vcin_v
+alter rcip = 1e9
+alter rcin = 1e9
+op
+let dvop = vector(4) + 1
+let dvop[0] = abs(v(outp) - $op_t)
+let dvop[1] = abs(v(outn) - $on_t)
+let dvop[2] = abs(v(sp) - $sp_t)
+let dvop[3] = abs(v(sn) - $sn_t)
+let dvop_mv = 1e3*vecmax(dvop)
+let d_h1 = v(xdut.h1) - $e_h1
+echo h1 $e_h1 $&d_h1
+let d_f1 = v(xdut.f1) - $e_f1
+echo f1 $e_f1 $&d_f1
+let d_o2p = v(xdut.o2p) - $e_o2p
+echo o2p $e_o2p $&d_o2p
+let d_o2n = v(xdut.o2n) - $e_o2n
+echo o2n $e_o2n $&d_o2n
+let d_h2 = v(xdut.h2) - $e_h2
+echo h2 $e_h2 $&d_h2
+let d_f2 = v(xdut.f2) - $e_f2
+echo f2 $e_f2 $&d_f2
+let d_y = v(xdut.y) - $e_y
+echo y $e_y $&d_y
+let d_g = v(xdut.g) - $e_g
+echo g $e_g $&d_g
+let d_cfl = v(xdut.cfl) - $e_cfl
+echo cfl $e_cfl $&d_cfl
+let d_vh2 = v(xdut.vh2) - $e_vh2
+echo vh2 $e_vh2 $&d_vh2
+let d_vf2 = v(xdut.vf2) - $e_vf2
+echo vf2 $e_vf2 $&d_vf2
+let d_crbp = v(xdut.crbp) - $e_crbp
+echo crbp $e_crbp $&d_crbp
+let d_crtp = v(xdut.crtp) - $e_crtp
+echo crtp $e_crtp $&d_crtp
+let d_cxlp = v(xdut.cxlp) - $e_cxlp
+echo cxlp $e_cxlp $&d_cxlp
+let d_tpp = v(xdut.tpp) - $e_tpp
+echo tpp $e_tpp $&d_tpp
+let d_bpp = v(xdut.bpp) - $e_bpp
+echo bpp $e_bpp $&d_bpp
+let vocm_o = (v(outp) + v(outn))/2
+set vocm_v = "$&vocm_o"
+set dvop_mv = "$&dvop_mv"
+if dvop_mv > 5
+  echo "Error: the held operating point moved $&dvop_mv mV from the transient (limit 5 mV)"
+  quit 1
+end
+* --- 4: differential two-port by current injection, two AC runs ---
+alter @iis[acmag] = 1
+alter @iio[acmag] = 0
+ac dec 50 1 1g
+let z11 = v(sp) - v(sn)
+let z21 = v(outp) - v(outn)
+alter @iis[acmag] = 0
+alter @iio[acmag] = 1
+ac dec 50 1 1g
+let z12 = v(sp) - v(sn)
+let z22 = v(outp) - v(outn)
+let z11 = ac1.z11
+let z21 = ac1.z21
+let tl = z12*(z12 - z21)/(z11*z22 - z12*z12)
+* bare cell: y22 less the external load's j w CL/2, back to T
+let w = 2*pi*real(frequency)
+let dz = z11*z22 - z12*z21
+let y11 = z22/dz
+let y12 = -z12/dz
+let y21 = -z21/dz
+let y22 = z11/dz - j(w*cl/2)
+let tb = -(y21 - y12)*y12/(y11*y22 - y12*y12)
+* first fall of |T| through 1, interpolated in log f; phase unwrapped from DC
+let f = real(frequency)
+let np = length(f)
+let res = vector(4)
+let vt = vector(np)
+let k = 0
+while k < 2
+  if k < 1
+    let vt = tl
+  else
+    let vt = tb
+  end
+  let m = mag(vt)
+  let ph = 180/pi*cph(vt)
+  if abs(ph[0]) > 45 | m[0] < 1
+    echo "Error: T at the lowest frequency is not a negative-feedback loop gain > 1"
+    quit 1
+  end
+  let fu = -1
+  let pu = 0
+  let i = 1
+  while i < np
+    if fu < 0 & m[i-1] >= 1 & m[i] < 1
+      let a = ln(m[i-1])/(ln(m[i-1]) - ln(m[i]))
+      let fu = exp(ln(f[i-1]) + a*(ln(f[i]) - ln(f[i-1])))
+      let pu = ph[i-1] + a*(ph[i] - ph[i-1])
+    end
+    let i = i + 1
+  end
+  if fu < 0
+    echo "Error: no unity-gain crossing of the loop gain below 1 GHz"
+    quit 1
+  end
+  let res[2*k] = fu
+  let res[2*k+1] = 180 + pu
+  let k = k + 1
+end
+let ugf_hz = res[0]
+let pm_deg = res[1]
+let ugf_bare_hz = res[2]
+let pm_bare_deg = res[3]
+let t_dc_db = db(tl[0])
+let vctl_v = $vctl_t
+let vocm_v = $vocm_v
+let dvop_mv = $dvop_mv
+let dcm_mv = $dcm_t
+print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv
+.endc
+.end
