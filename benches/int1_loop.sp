@@ -2,13 +2,18 @@ int1_loop: bd_int1 phi2 differential loop gain about the running operating point
 * Row: int1_pm (int1_loop.pm_deg, locked, >= 60 deg). Also printed: ugf_hz (the crossing), the
 * operating point (vctl_v, vocm_v, dvop_mv) and pm_bare_deg (the same loop without the external load).
 * How (architecture.md, Corners, benches and rows; design review R6):
-* 1. Clocked transient of 64 cycles at the steady {vdd}, inputs and dp = dn at vcm, outputs loaded
-*    by CS2 (0.22 pF to vcm); it ends 5 ns before p2 falls in cycle 64 (phi2, settled).
+* 1. Clocked transient of 96 cycles at the steady {vdd}, inputs and dp = dn at vcm, outputs loaded
+*    by CS2 (0.22 pF to vcm); it ends 5 ns before p2 falls in cycle 96 (phi2; the CMFB
+*    rings for about 50 cycles from the start values at the slow corners).
 * 2. The end values of vctl, outp, outn, sp, sn are read; vctl and the CI voltages (sp - outp,
 *    sn - outn) become the values of hold sources.
 * 3. The phases are frozen in phi2 (p2, p2d = vdd; p1, p1d = 0), vctl is held by a source (1 Ohm),
 *    each CI by a source in series with 1 GOhm across it; op fails the run if outp, outn, sp or sn
-*    sits more than 5 mV from the transient's value.
+*    sits more than 5 mV from the transient's value. Deck parameter vtrim (default 0, R6 as
+*    written): with vtrim = 1 (signoff sim ... --at vtrim=1, a diagnosis, not the row) the vctl
+*    source is first trimmed by a secant search (4 steps) until the held output CM equals the
+*    transient's, and trim_mv (the trim, at most 10 mV) is printed: in bd_int2 the held output CM
+*    moves 30 to 90 mV per mV of vctl (docs/notes-loop.md).
 * 4. The cell's summing and output nodes are internal to one net each (gates, CI and CS top plates
 *    share sp), so the loop cannot be cut in a wire. Two AC runs inject a differential test current,
 *    first into sp/sn, then into outp/outn (DC 0: the operating point is untouched), and give the
@@ -20,9 +25,10 @@ int1_loop: bd_int1 phi2 differential loop gain about the running operating point
 *    pm_bare_deg removes the external load (y22 - j w CL/2) to show the cell's own phi2 load.
 .param mode=0 xin=0.5
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
-.param ncyc = 64
+.param ncyc = 96
 .param tend = {ncyc*tper + tper/2 - 5n}
 .param cload = 0.22p
+.param vtrim = 0
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 Vdd     vdd    0  {vdd}
@@ -64,16 +70,19 @@ Iis     sn     sp   DC 0 AC 0
 Iio     outn   outp DC 0 AC 0
 
 Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
-.ic v(sp)={vcm} v(sn)={vcm} v(xdut.g)={vcm} v(xdut.cfl)={vcm}
+* start near the balanced state: vctl from gmin at t = 0 (all switches open) sat at -0.33 V and the
+* CMFB took > 64 cycles to recover at ss_cold and sf_cold (docs/notes-loop.md)
+.ic v(sp)={vcm} v(sn)={vcm} v(outp)={vcm} v(outn)={vcm} v(vctl)={vcm} v(xdut.g)={vcm} v(xdut.y)={vcm} v(xdut.cfl)={vcm}
 
 .tran {tper/200} {tend} 0 {tper/100}
 .csparam tp = {tper}
 .csparam cl = {cload}
+.csparam vtrim = {vtrim}
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(vctl)
 run
-* --- 1, 2: the end of phi2 in cycle 64, and one cycle earlier (settling) ---
+* --- 1, 2: the end of phi2 in the last cycle, and one cycle earlier (settling) ---
 let nl = length(v(outp)) - 1
 let op_t = v(outp)[nl]
 let on_t = v(outn)[nl]
@@ -108,6 +117,35 @@ alter vcin = $&vcin_v
 alter rcip = 1e9
 alter rcin = 1e9
 op
+set trim_mv = 0
+if vtrim > 0.5
+  let vcmt = ($op_t + $on_t)/2
+  set vcmt = "$&vcmt"
+  set v0 = $vctl_t
+  let e0 = (v(outp) + v(outn))/2 - $vcmt
+  set e0 = "$&e0"
+  set it = 0
+  while $it < 4
+    let v1 = $v0 + 0.2e-3
+    alter vctlh = $&v1
+    op
+    let e1 = (v(outp) + v(outn))/2 - $vcmt
+    let v0 = $v0 - $e0*0.2e-3/(e1 - $e0)
+    set v0 = "$&v0"
+    alter vctlh = $v0
+    op
+    let e0 = (v(outp) + v(outn))/2 - $vcmt
+    set e0 = "$&e0"
+    let it = $it + 1
+    set it = "$&it"
+  end
+  let trim_mv = 1e3*($v0 - $vctl_t)
+  set trim_mv = "$&trim_mv"
+  if abs(trim_mv) > 10
+    echo "Error: the vctl trim ($&trim_mv mV) is over 10 mV"
+    quit 1
+  end
+end
 let dvop = vector(4) + 1
 let dvop[0] = abs(v(outp) - $op_t)
 let dvop[1] = abs(v(outn) - $on_t)
@@ -127,13 +165,14 @@ alter @iio[acmag] = 0
 ac dec 50 1 1g
 let z11 = v(sp) - v(sn)
 let z21 = v(outp) - v(outn)
+set acp = $curplot
 alter @iis[acmag] = 0
 alter @iio[acmag] = 1
 ac dec 50 1 1g
 let z12 = v(sp) - v(sn)
 let z22 = v(outp) - v(outn)
-let z11 = ac1.z11
-let z21 = ac1.z21
+let z11 = {$acp}.z11
+let z21 = {$acp}.z21
 let tl = z12*(z12 - z21)/(z11*z22 - z12*z12)
 * bare cell: y22 less the external load's j w CL/2, back to T
 let w = 2*pi*real(frequency)
@@ -189,6 +228,7 @@ let vctl_v = $vctl_t
 let vocm_v = $vocm_v
 let dvop_mv = $dvop_mv
 let dcm_mv = $dcm_t
-print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv
+let trim_mv = $trim_mv
+print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv trim_mv
 .endc
 .end

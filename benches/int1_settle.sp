@@ -1,4 +1,4 @@
-int1_settle: bd_int1 charge left unsettled at the end of phi2, full-scale step against the opposite decision
+int1_settle: bd_int1 charge left unsettled at the end of phi2, xin = +-0.9 against the opposite decision
 * Row: int1_settle (int1_settle.unsettled_pct <= 0.1, own; design review R2).
 * How (architecture.md, "normal vs 10x phi2"): four copies of bd_int1 run side by side, two for
 * each input sign. All start from .ic at vcm and run 64 cycles with inp = inn = dp = dn = vcm
@@ -14,6 +14,8 @@ int1_settle: bd_int1 charge left unsettled at the end of phi2, full-scale step a
 * unsettled_pct = 100 |dV_normal - dV_long| / |dV_long|, the worse of the two signs.
 * Also printed: unsettled_pos_pct, unsettled_neg_pct (each sign), dvl_pos_mv, dvl_neg_mv (dV_long)
 * and transfer_err_pct (worst |dV_long - ideal| / ideal, ideal = CS1/CI1 (in - d) = 0.2 x 1.52 V).
+* Load: int2's CS2 (0.22 pF a side with its bottom plate) switched on the output in phi1 only,
+* as in bd_mod; in phi2 the output drives CI1 and its own parasitics.
 * Fails (Error) if the output CM at the start sample is more than 30 mV from vcm (not the settled
 * state the method needs) or if a dV_long is more than 10 % from the ideal charge (a dead or
 * railed block would otherwise show no unsettled charge).
@@ -69,19 +71,38 @@ Bp2bl   p2bl   0  V = v(vdd) - v(p2l)
 Bp2dbl  p2dbl  0  V = v(vdd) - v(p2dl)
 Bp1bl   p1bl   0  V = v(vdd) - v(p1l)
 Bp1dbl  p1dbl  0  V = v(vdd) - v(p1dl)
-* next stage's sampling load (CS2 0.2 pF and its switches), held as a fixed load as in int1_start
-CLPPA   outp_pa  vcm  0.22p
-CLNPA   outn_pa  vcm  0.22p
-CLPPL   outp_pl  vcm  0.22p
-CLNPL   outn_pl  vcm  0.22p
-CLPNA   outp_na  vcm  0.22p
-CLNNA   outn_na  vcm  0.22p
-CLPNL   outp_nl  vcm  0.22p
-CLNNL   outn_nl  vcm  0.22p
+* next stage's sampling load, switched as in bd_mod: CS2 (0.2 pF) and its bottom plate (20 fF)
+* sit on the output in phi1 (p1d) and leave it in phi2, when int2's CS2 goes to its DAC level
+* (here vcm). Ideal switches, 1 kOhm on (0.2 ns with 0.22 pF), 1 TOhm off.
+.model swl sw vt=0.9 vh=0.05 ron=1k roff=1e12
+S1PPA   outp_pa  c2p_pa  p1d   0  swl
+S2PPA   c2p_pa   vcm     p2d   0  swl
+C2PPA   c2p_pa   vcm     0.22p
+S1NPA   outn_pa  c2n_pa  p1d   0  swl
+S2NPA   c2n_pa   vcm     p2d   0  swl
+C2NPA   c2n_pa   vcm     0.22p
+S1PPL   outp_pl  c2p_pl  p1dl  0  swl
+S2PPL   c2p_pl   vcm     p2dl  0  swl
+C2PPL   c2p_pl   vcm     0.22p
+S1NPL   outn_pl  c2n_pl  p1dl  0  swl
+S2NPL   c2n_pl   vcm     p2dl  0  swl
+C2NPL   c2n_pl   vcm     0.22p
+S1PNA   outp_na  c2p_na  p1d   0  swl
+S2PNA   c2p_na   vcm     p2d   0  swl
+C2PNA   c2p_na   vcm     0.22p
+S1NNA   outn_na  c2n_na  p1d   0  swl
+S2NNA   c2n_na   vcm     p2d   0  swl
+C2NNA   c2n_na   vcm     0.22p
+S1PNL   outp_nl  c2p_nl  p1dl  0  swl
+S2PNL   c2p_nl   vcm     p2dl  0  swl
+C2PNL   c2p_nl   vcm     0.22p
+S1NNL   outn_nl  c2n_nl  p1dl  0  swl
+S2NNL   c2n_nl   vcm     p2dl  0  swl
+C2NNL   c2n_nl   vcm     0.22p
 
 * pa / na: real phases; pl / nl: long phi2
-Xpa inpp innp dpp dpn outp_pa outn_pa sp_pa sn_pa vctl_pa vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
-Xpl inpp innp dpp dpn outp_pl outn_pl sp_pl sn_pl vctl_pl vcm p1l p1bl p1dl p1dbl p2l p2bl p2dl p2dbl mode vdd vss bd_int1
+Xpa inpp innp dpp dnp outp_pa outn_pa sp_pa sn_pa vctl_pa vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
+Xpl inpp innp dpp dnp outp_pl outn_pl sp_pl sn_pl vctl_pl vcm p1l p1bl p1dl p1dbl p2l p2bl p2dl p2dbl mode vdd vss bd_int1
 Xna inpn innn dpn dnn outp_na outn_na sp_na sn_na vctl_na vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
 Xnl inpn innn dpn dnn outp_nl outn_nl sp_nl sn_nl vctl_nl vcm p1l p1bl p1dl p1dbl p2l p2bl p2dl p2dbl mode vdd vss bd_int1
 .ic v(sp_pa)={vcm} v(sn_pa)={vcm} v(xpa.g)={vcm} v(xpa.cfl)={vcm}
@@ -97,7 +118,7 @@ Xnl inpn innn dpn dnn outp_nl outn_nl sp_nl sn_nl vctl_nl vcm p1l p1bl p1dl p1db
 .csparam dvid = {0.2*(2*xa + vrefp - vrefn)}
 
 .control
-save v(sp_pl) v(sn_pl) v(xpl.h1) v(xpl.f1) v(xpl.h2) v(xpl.f2) v(vctl_pl) v(outp_pa) v(outn_pa) v(outp_pl) v(outn_pl) v(outp_na) v(outn_na) v(outp_nl) v(outn_nl)
+save v(outp_pa) v(outn_pa) v(outp_pl) v(outn_pl) v(outp_na) v(outn_na) v(outp_nl) v(outn_nl)
 run
 * start sample: end of cycle 63's phi2; end samples: 1 ns before p2 (normal, long) falls
 let t0 = 63*tp + tw2
@@ -119,23 +140,6 @@ meas tran nl0p find v(outp_nl) at=$&t0
 meas tran nl0n find v(outn_nl) at=$&t0
 meas tran nl1p find v(outp_nl) at=$&tl
 meas tran nl1n find v(outn_nl) at=$&tl
-* DIAG
-let j = 0
-while j < 60
-  let tt1 = 64*tp + (j+1)*twl/60
-  meas tran a1 find v(outp_pl) at=$&tt1
-  meas tran a2 find v(outn_pl) at=$&tt1
-  meas tran a3 find v(sp_pl) at=$&tt1
-  meas tran a4 find v(sn_pl) at=$&tt1
-  meas tran a5 find v(xpl.h2) at=$&tt1
-  meas tran a6 find v(xpl.f2) at=$&tt1
-  meas tran a7 find v(vctl_pl) at=$&tt1
-  let tns = (tt1 - 64*tp)*1e9
-  let dmv = (a1-a2)*1e3
-  let cmv = (a1+a2)/2
-  echo "trace $&tns $&dmv $&cmv $&a3 $&a4 $&a5 $&a6 $&a7"
-  let j = j + 1
-end
 * start state: output CM of each copy within 30 mV of vcm
 let cm0 = vector(4)
 let cm0[0] = (pa0p + pa0n)/2

@@ -2,13 +2,18 @@ int2_loop: bd_int2 phi2 differential loop gain about the running operating point
 * Row: int2_pm (int2_loop.pm_deg, locked, >= 60 deg). Also printed: ugf_hz (the crossing), the
 * operating point (vctl_v, vocm_v, dvop_mv) and pm_bare_deg (the same loop without the external load).
 * How (architecture.md, Corners, benches and rows; design review R6):
-* 1. Clocked transient of 64 cycles at the steady {vdd}, inputs and dp = dn at vcm, outputs loaded
-*    by the comparator's input (10 fF to vss); it ends 5 ns before p2 falls in cycle 64 (phi2, settled).
+* 1. Clocked transient of 96 cycles at the steady {vdd}, inputs and dp = dn at vcm, outputs loaded
+*    by the comparator's input (10 fF to vss); it ends 5 ns before p2 falls in cycle 96 (phi2; the
+*    CMFB rings for about 50 cycles from the start values at the slow corners).
 * 2. The end values of vctl, outp, outn, sp, sn are read; vctl and the CI voltages (sp - outp,
 *    sn - outn) become the values of hold sources.
 * 3. The phases are frozen in phi2 (p2, p2d = vdd; p1, p1d = 0), vctl is held by a source (1 Ohm),
 *    each CI by a source in series with 1 GOhm across it; op fails the run if outp, outn, sp or sn
-*    sits more than 5 mV from the transient's value.
+*    sits more than 5 mV from the transient's value. Deck parameter vtrim (default 0, R6 as
+*    written): with vtrim = 1 (signoff sim ... --at vtrim=1, a diagnosis, not the row) the vctl
+*    source is first trimmed by a secant search (4 steps) until the held output CM equals the
+*    transient's, and trim_mv (the trim, at most 10 mV) is printed: here the held output CM moves
+*    30 to 90 mV per mV of vctl (docs/notes-loop.md).
 * 4. The cell's summing and output nodes are internal to one net each (gates, CI and CS top plates
 *    share sp), so the loop cannot be cut in a wire. Two AC runs inject a differential test current,
 *    first into sp/sn, then into outp/outn (DC 0: the operating point is untouched), and give the
@@ -20,9 +25,10 @@ int2_loop: bd_int2 phi2 differential loop gain about the running operating point
 *    pm_bare_deg removes the external load (y22 - j w CL/2) to show the cell's own phi2 load.
 .param mode=0 xin=0.5
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
-.param ncyc = 64
+.param ncyc = 96
 .param tend = {ncyc*tper + tper/2 - 5n}
 .param cload = 10f
+.param vtrim = 0
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 Vdd     vdd    0  {vdd}
@@ -64,16 +70,18 @@ Iis     sn     sp   DC 0 AC 0
 Iio     outn   outp DC 0 AC 0
 
 Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int2
-.ic v(sp)={vcm} v(sn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.g)={vcm} v(xdut.cfl)={vcm} v(xdut.y)={vcm}
+* start near the balanced state (as int1_loop: from gmin's start values the CMFB recovers slowly)
+.ic v(sp)={vcm} v(sn)={vcm} v(outp)={vcm} v(outn)={vcm} v(vctl)={vcm} v(xdut.g)={vcm} v(xdut.y)={vcm} v(xdut.cfl)={vcm}
 
 .tran {tper/200} {tend} 0 {tper/100}
 .csparam tp = {tper}
 .csparam cl = {cload}
+.csparam vtrim = {vtrim}
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(vctl) v(xdut.h1) v(xdut.f1) v(xdut.o2p) v(xdut.o2n) v(xdut.h2) v(xdut.f2) v(xdut.y) v(xdut.g) v(xdut.cfl) v(xdut.vh2) v(xdut.vf2) v(xdut.crbp) v(xdut.crtp) v(xdut.cxlp) v(xdut.tpp) v(xdut.bpp)
+save v(outp) v(outn) v(sp) v(sn) v(vctl)
 run
-* --- 1, 2: the end of phi2 in cycle 64, and one cycle earlier (settling) ---
+* --- 1, 2: the end of phi2 in the last cycle, and one cycle earlier (settling) ---
 let nl = length(v(outp)) - 1
 let op_t = v(outp)[nl]
 let on_t = v(outn)[nl]
@@ -90,38 +98,6 @@ if dcm_mv > 1 | dctl_mv > 1
   echo "Error: the transient is not settled (output CM moved $&dcm_mv mV, vctl $&dctl_mv mV in the last cycle)"
   quit 1
 end
-let e_h1 = v(xdut.h1)[nl]
-set e_h1 = "$&e_h1"
-let e_f1 = v(xdut.f1)[nl]
-set e_f1 = "$&e_f1"
-let e_o2p = v(xdut.o2p)[nl]
-set e_o2p = "$&e_o2p"
-let e_o2n = v(xdut.o2n)[nl]
-set e_o2n = "$&e_o2n"
-let e_h2 = v(xdut.h2)[nl]
-set e_h2 = "$&e_h2"
-let e_f2 = v(xdut.f2)[nl]
-set e_f2 = "$&e_f2"
-let e_y = v(xdut.y)[nl]
-set e_y = "$&e_y"
-let e_g = v(xdut.g)[nl]
-set e_g = "$&e_g"
-let e_cfl = v(xdut.cfl)[nl]
-set e_cfl = "$&e_cfl"
-let e_vh2 = v(xdut.vh2)[nl]
-set e_vh2 = "$&e_vh2"
-let e_vf2 = v(xdut.vf2)[nl]
-set e_vf2 = "$&e_vf2"
-let e_crbp = v(xdut.crbp)[nl]
-set e_crbp = "$&e_crbp"
-let e_crtp = v(xdut.crtp)[nl]
-set e_crtp = "$&e_crtp"
-let e_cxlp = v(xdut.cxlp)[nl]
-set e_cxlp = "$&e_cxlp"
-let e_tpp = v(xdut.tpp)[nl]
-set e_tpp = "$&e_tpp"
-let e_bpp = v(xdut.bpp)[nl]
-set e_bpp = "$&e_bpp"
 let vcip_v = sp_t - op_t
 let vcin_v = sn_t - on_t
 * the next analyses open new plots: keep the transient's values as variables
@@ -140,44 +116,41 @@ alter vcin = $&vcin_v
 alter rcip = 1e9
 alter rcin = 1e9
 op
+set trim_mv = 0
+if vtrim > 0.5
+  let vcmt = ($op_t + $on_t)/2
+  set vcmt = "$&vcmt"
+  set v0 = $vctl_t
+  let e0 = (v(outp) + v(outn))/2 - $vcmt
+  set e0 = "$&e0"
+  set it = 0
+  while $it < 4
+    let v1 = $v0 + 0.2e-3
+    alter vctlh = $&v1
+    op
+    let e1 = (v(outp) + v(outn))/2 - $vcmt
+    let v0 = $v0 - $e0*0.2e-3/(e1 - $e0)
+    set v0 = "$&v0"
+    alter vctlh = $v0
+    op
+    let e0 = (v(outp) + v(outn))/2 - $vcmt
+    set e0 = "$&e0"
+    let it = $it + 1
+    set it = "$&it"
+  end
+  let trim_mv = 1e3*($v0 - $vctl_t)
+  set trim_mv = "$&trim_mv"
+  if abs(trim_mv) > 10
+    echo "Error: the vctl trim ($&trim_mv mV) is over 10 mV"
+    quit 1
+  end
+end
 let dvop = vector(4) + 1
 let dvop[0] = abs(v(outp) - $op_t)
 let dvop[1] = abs(v(outn) - $on_t)
 let dvop[2] = abs(v(sp) - $sp_t)
 let dvop[3] = abs(v(sn) - $sn_t)
 let dvop_mv = 1e3*vecmax(dvop)
-let d_h1 = v(xdut.h1) - $e_h1
-echo h1 $e_h1 $&d_h1
-let d_f1 = v(xdut.f1) - $e_f1
-echo f1 $e_f1 $&d_f1
-let d_o2p = v(xdut.o2p) - $e_o2p
-echo o2p $e_o2p $&d_o2p
-let d_o2n = v(xdut.o2n) - $e_o2n
-echo o2n $e_o2n $&d_o2n
-let d_h2 = v(xdut.h2) - $e_h2
-echo h2 $e_h2 $&d_h2
-let d_f2 = v(xdut.f2) - $e_f2
-echo f2 $e_f2 $&d_f2
-let d_y = v(xdut.y) - $e_y
-echo y $e_y $&d_y
-let d_g = v(xdut.g) - $e_g
-echo g $e_g $&d_g
-let d_cfl = v(xdut.cfl) - $e_cfl
-echo cfl $e_cfl $&d_cfl
-let d_vh2 = v(xdut.vh2) - $e_vh2
-echo vh2 $e_vh2 $&d_vh2
-let d_vf2 = v(xdut.vf2) - $e_vf2
-echo vf2 $e_vf2 $&d_vf2
-let d_crbp = v(xdut.crbp) - $e_crbp
-echo crbp $e_crbp $&d_crbp
-let d_crtp = v(xdut.crtp) - $e_crtp
-echo crtp $e_crtp $&d_crtp
-let d_cxlp = v(xdut.cxlp) - $e_cxlp
-echo cxlp $e_cxlp $&d_cxlp
-let d_tpp = v(xdut.tpp) - $e_tpp
-echo tpp $e_tpp $&d_tpp
-let d_bpp = v(xdut.bpp) - $e_bpp
-echo bpp $e_bpp $&d_bpp
 let vocm_o = (v(outp) + v(outn))/2
 set vocm_v = "$&vocm_o"
 set dvop_mv = "$&dvop_mv"
@@ -191,13 +164,14 @@ alter @iio[acmag] = 0
 ac dec 50 1 1g
 let z11 = v(sp) - v(sn)
 let z21 = v(outp) - v(outn)
+set acp = $curplot
 alter @iis[acmag] = 0
 alter @iio[acmag] = 1
 ac dec 50 1 1g
 let z12 = v(sp) - v(sn)
 let z22 = v(outp) - v(outn)
-let z11 = ac1.z11
-let z21 = ac1.z21
+let z11 = {$acp}.z11
+let z21 = {$acp}.z21
 let tl = z12*(z12 - z21)/(z11*z22 - z12*z12)
 * bare cell: y22 less the external load's j w CL/2, back to T
 let w = 2*pi*real(frequency)
@@ -253,6 +227,7 @@ let vctl_v = $vctl_t
 let vocm_v = $vocm_v
 let dvop_mv = $dvop_mv
 let dcm_mv = $dcm_t
-print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv
+let trim_mv = $trim_mv
+print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv trim_mv
 .endc
 .end
