@@ -18,8 +18,8 @@ run:
 	signoff sim signoff/botdelta.toml mod --corner tt -j $(JOBS) --out build/signoff/run_mod
 
 test:
-	@set -e; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c -j $(JOBS); done
-	@$(MAKE) --no-print-directory pending
+	@status=0; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 sim:
 	signoff sim signoff/botdelta.toml $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/signoff/sim_$(BENCH)

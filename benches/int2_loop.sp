@@ -9,11 +9,7 @@ int2_loop: bd_int2 phi2 differential loop gain about the running operating point
 *    sn - outn) become the values of hold sources.
 * 3. The phases are frozen in phi2 (p2, p2d = vdd; p1, p1d = 0), vctl is held by a source (1 Ohm),
 *    each CI by a source in series with 1 GOhm across it; op fails the run if outp, outn, sp or sn
-*    sits more than 5 mV from the transient's value. Deck parameter vtrim (default 0, R6 as
-*    written): with vtrim = 1 (signoff sim ... --at vtrim=1, a diagnosis, not the row) the vctl
-*    source is first trimmed by a secant search (4 steps) until the held output CM equals the
-*    transient's, and trim_mv (the trim, at most 10 mV) is printed: here the held output CM moves
-*    30 to 90 mV per mV of vctl (docs/notes-loop.md).
+*    sits more than 5 mV from the transient's value.
 * 4. The cell's summing and output nodes are internal to one net each (gates, CI and CS top plates
 *    share sp), so the loop cannot be cut in a wire. Two AC runs inject a differential test current,
 *    first into sp/sn, then into outp/outn (DC 0: the operating point is untouched), and give the
@@ -28,7 +24,6 @@ int2_loop: bd_int2 phi2 differential loop gain about the running operating point
 .param ncyc = 96
 .param tend = {ncyc*tper + tper/2 - 5n}
 .param cload = 10f
-.param vtrim = 0
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 Vdd     vdd    0  {vdd}
@@ -76,7 +71,6 @@ Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode
 .tran {tper/200} {tend} 0 {tper/100}
 .csparam tp = {tper}
 .csparam cl = {cload}
-.csparam vtrim = {vtrim}
 
 .control
 save v(outp) v(outn) v(sp) v(sn) v(vctl)
@@ -116,35 +110,6 @@ alter vcin = $&vcin_v
 alter rcip = 1e9
 alter rcin = 1e9
 op
-set trim_mv = 0
-if vtrim > 0.5
-  let vcmt = ($op_t + $on_t)/2
-  set vcmt = "$&vcmt"
-  set v0 = $vctl_t
-  let e0 = (v(outp) + v(outn))/2 - $vcmt
-  set e0 = "$&e0"
-  set it = 0
-  while $it < 4
-    let v1 = $v0 + 0.2e-3
-    alter vctlh = $&v1
-    op
-    let e1 = (v(outp) + v(outn))/2 - $vcmt
-    let v0 = $v0 - $e0*0.2e-3/(e1 - $e0)
-    set v0 = "$&v0"
-    alter vctlh = $v0
-    op
-    let e0 = (v(outp) + v(outn))/2 - $vcmt
-    set e0 = "$&e0"
-    let it = $it + 1
-    set it = "$&it"
-  end
-  let trim_mv = 1e3*($v0 - $vctl_t)
-  set trim_mv = "$&trim_mv"
-  if abs(trim_mv) > 10
-    echo "Error: the vctl trim ($&trim_mv mV) is over 10 mV"
-    quit 1
-  end
-end
 let dvop = vector(4) + 1
 let dvop[0] = abs(v(outp) - $op_t)
 let dvop[1] = abs(v(outn) - $on_t)
@@ -227,7 +192,6 @@ let vctl_v = $vctl_t
 let vocm_v = $vocm_v
 let dvop_mv = $dvop_mv
 let dcm_mv = $dcm_t
-let trim_mv = $trim_mv
-print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv trim_mv
+print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv
 .endc
 .end

@@ -39,10 +39,10 @@ XD1N    p1    t1    vss   vss   sky130_fd_pr__nfet_01v8  W=2 L=0.15       $ driv
 XE1P    p1b   u1    vdd   vdd   sky130_fd_pr__pfet_01v8  W=4 L=0.15       $ driver, matched to p1's
 XE1N    p1b   u1    vss   vss   sky130_fd_pr__nfet_01v8  W=2 L=0.15       $ driver
 * -- phase 1 delay: n1 -> m1 -> nd1 (two long-channel stages) -> p1d (via TG), p1db
-XL1P    m1    n1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 1 (its NMOS edge delays p1d's fall)
-XL1N    m1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 1
-XL2P    nd1   m1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 2 (its PMOS edge delays p1d's fall)
-XL2N    nd1   m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 2
+XL1P    m1    n1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 1 (its NMOS edge delays p1d's fall); L = 0.8: 0.55 ns at ff_hot to 0.83 ns at ss_cold
+XL1N    m1    n1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 1
+XL2P    nd1   m1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 2 (its PMOS edge delays p1d's fall)
+XL2N    nd1   m1    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 2
 XT2N    t1d   vdd   nd1   vss   sky130_fd_pr__nfet_01v8  W=0.42 L=0.15    $ always-on TG, as for p1
 XT2P    t1d   vss   nd1   vdd   sky130_fd_pr__pfet_01v8  W=0.84 L=0.15    $ always-on TG
 XB2P    u1d   nd1   vdd   vdd   sky130_fd_pr__pfet_01v8  W=0.84 L=0.15    $ inverter path to p1db
@@ -67,10 +67,10 @@ XD3P    p2    t2    vdd   vdd   sky130_fd_pr__pfet_01v8  W=4 L=0.15       $ driv
 XD3N    p2    t2    vss   vss   sky130_fd_pr__nfet_01v8  W=2 L=0.15       $ driver
 XE3P    p2b   u2    vdd   vdd   sky130_fd_pr__pfet_01v8  W=4 L=0.15       $ driver
 XE3N    p2b   u2    vss   vss   sky130_fd_pr__nfet_01v8  W=2 L=0.15       $ driver
-XL3P    m2    n2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 1
-XL3N    m2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 1
-XL4P    nd2   m2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 2
-XL4N    nd2   m2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.5     $ delay stage 2
+XL3P    m2    n2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 1
+XL3N    m2    n2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 1
+XL4P    nd2   m2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 2
+XL4N    nd2   m2    vss   vss   sky130_fd_pr__nfet_01v8_lvt  W=0.42 L=0.8     $ delay stage 2
 XT4N    t2d   vdd   nd2   vss   sky130_fd_pr__nfet_01v8  W=0.42 L=0.15    $ always-on TG
 XT4P    t2d   vss   nd2   vdd   sky130_fd_pr__pfet_01v8  W=0.84 L=0.15    $ always-on TG
 XB4P    u2d   nd2   vdd   vdd   sky130_fd_pr__pfet_01v8  W=0.84 L=0.15    $ inverter path to p2db
