@@ -66,7 +66,7 @@ Iio     outn   outp DC 0 AC 0
 
 Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
 * start near the balanced state: vctl from gmin at t = 0 (all switches open) sat at -0.33 V and the
-* CMFB took > 64 cycles to recover at ss_cold and sf_cold (docs/notes-loop.md)
+* CMFB took > 64 cycles to recover at ss_cold and sf_cold (docs/design-notes.md, Benches, 3)
 .ic v(sp)={vcm} v(sn)={vcm} v(outp)={vcm} v(outn)={vcm} v(vctl)={vcm} v(xdut.g)={vcm} v(xdut.y)={vcm} v(xdut.cfl)={vcm}
 
 .tran {tper/200} {tend} 0 {tper/100}

@@ -6,8 +6,8 @@
 *   (CS/CI)(in - d) to its output (non-inverting per half). sp/sn and vctl are test ports.
 *   mode: 0 = Mode A (2.56 MHz, groups 1 + 2 on), 1 = Mode B (256 kHz, group 1 only).
 * Budget (architecture.md): 8 to 20 uA Mode A, 0.8 to 2 uA Mode B at tt.
-*   Measured at tt (int1_step, signoff sim): see docs/notes-int1.md.
-* Sizing (docs/notes-int1.md has the sweeps):
+*   Measured figures: README.md (results table); design failures and their fixes: docs/design-notes.md.
+* Sizing (the sizing sweeps of the first cut are not kept; docs/design-notes.md, bd_int1):
 *   - The +-0.37 V a side window (R1) needs about 0.4 V of Vds on every inverter device for the
 *     gain to hold, so header and footer drop little and the inverter devices run in moderate to
 *     strong inversion at long L (L = 8 um: the gain is DIBL-limited at L = 2 um, where the window

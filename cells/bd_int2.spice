@@ -6,7 +6,7 @@
 *   (CS/CI)(in - d) = 0.4 (in - d) to its output. sp/sn and vctl are test ports.
 *   mode: 0 = Mode A (2.56 MHz, groups 1 + 2 on), 1 = Mode B (256 kHz, group 1 only).
 * Budget (architecture.md): <= 4 uA Mode A, <= 0.4 uA Mode B at tt. Load: the comparator (few fF).
-* Measured figures and the sizing runs: docs/notes-int2.md.
+* Measured figures: README.md (results table); design failures and their fixes: docs/design-notes.md.
 * Sizing:
 *   - Amplifier unit (group 1) a side: lvt NMOS 0.42/3, lvt PMOS 0.8/3 (PMOS about twice the NMOS
 *     so that it still trips at 0.9 V at sf_cold and ss_cold, 1.7 V, with the header fully on);

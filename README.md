@@ -78,8 +78,14 @@ From `signoff run signoff/botdelta.toml` at commit 48ff9a3 (spec/values.csv and 
 
 <!-- /RESULTS -->
 
-Open rows, with their causes and best figures: signoff/pending and docs/design-notes.md; the
-design review's findings and what guards each: docs/review.md.
+In short (same run): the modulator counts the right ones density at every corner in both modes
+(worst 0.0195 at sf_cold, limit 0.03) and draws 35.6 uW in Mode A and 6.2 uW in Mode B at tt
+(limits 80 and, stretch, 10 uW); first-amplifier offset sigma is 0.81 / 1.59 mV (Mode A / B, 30
+samples, schematic). The integrators miss gain, start-up, window, settling and output common mode
+at corners other than tt: the corner step comes next. The planted fault clk_feedback_min_length
+(tests/faults/) is caught by clk_gap (0.85 ns at ff_hot against 2 ns). Open rows, with their causes
+and best figures: signoff/pending and docs/design-notes.md; the design review's findings and what
+guards each: docs/review.md.
 
 ## Two commands for a fresh machine
 
@@ -92,9 +98,10 @@ make test    # every configuration in signoff/ through `signoff run`, whole; the
 (int1_vocm_mv, int2_vocm_mv) for each mode and input. `make test` is what CI (.ci/run) calls;
 `make install` (called by CI) installs what the project uses.
 
-CI (.ci/run: `make install`, then `make test`) took CI_WALL on 8 cores, measured by
-`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit CI_COMMIT (its last line,
-`ci: wall time`). The verdict of that run was CI_VERDICT.
+CI (.ci/run: `make install`, then `make test`) took 666 s (11.1 minutes) on 8 cores, measured by
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit aee315e (its last line,
+`ci: wall time`). That run ended SIGNOFF OPEN (exit 0: all that failed is on signoff/pending), and its
+spec/values.csv equals that of the run the results table was made from.
 
 ## Tools the project needs
 
@@ -115,4 +122,4 @@ CI (.ci/run: `make install`, then `make test`) took CI_WALL on 8 cores, measured
 | signoff/ | botdelta.toml (benches, cells, own rows, faults), the locked botdelta.limits.toml (copied from the lock, never edited here), pending |
 | tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs) |
 | docs/ | design-notes.md (design failures, cause and fix), review.md (the design review's findings and what guards each) |
-| tools/ | install.sh |
+| tools/ | install.sh (make install), results_table.py (writes the results table above from a run) |

@@ -22,7 +22,8 @@ numbered here (three recorded attempts before a row may be called out of reach).
    loop's gain).
 3. **CMFB reference settling in Mode A.** The auto-zeroed inverter that makes the CMFB's dump
    reference Y, sized for Mode B's current (about 0.15 uA), did not settle Y onto the refresh
-   capacitors in Mode A's 190 ns phi1 and left about 13 mV of output CM error. Fix: a second
+   capacitors in Mode A's 190 ns phi1 and left about 13 mV of output CM error (a first-cut run
+   of the earlier session, recorded in the cell's comment; the run itself is not kept). Fix: a second
    finger of the auxiliary inverter, on in Mode A only (about 1 uA).
 
 4. **R2: linear settling at tt, Mode A (int1_settle 1.67 % against 0.1 %).** After about 60 ns
@@ -84,8 +85,8 @@ numbered here (three recorded attempts before a row may be called out of reach).
    signoff/botdelta.toml` at commit 115b7c8, clk bench). Cause: the four delay stages at
    L = 0.5 um. Fix: L = 0.8 um; `signoff sim signoff/botdelta.toml clk --corner C` then gave
    0.545 (ff_hot), 0.61 (fs_hot), 0.645 (tt), 0.775 (sf_cold) and 0.831 ns (ss_cold), with the gap
-   3.33 ns or more and 5.6 uW at tt in Mode A (uncommitted change on top of commit 115b7c8; the
-   next full run is in the README's table).
+   3.33 ns or more and 5.6 uW at tt in Mode A (uncommitted change on top of commit 115b7c8); `signoff run
+   signoff/botdelta.toml` at commit 48ff9a3 then gave 0.54 to 0.831 ns at every corner, met.
 
 ## Benches
 
