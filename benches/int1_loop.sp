@@ -1,24 +1,4 @@
 int1_loop: bd_int1 phi2 differential loop gain about the running operating point (design review R6)
-* Row: int1_pm (int1_loop.pm_deg, locked, >= 60 deg). Also printed: ugf_hz (the crossing), the
-* operating point (vctl_v, vocm_v, dvop_mv) and pm_bare_deg (the same loop without the external load).
-* How (architecture.md, Corners, benches and rows; design review R6):
-* 1. Clocked transient of 96 cycles at the steady {vdd}, inputs and dp = dn at vcm, outputs loaded
-*    by CS2 (0.22 pF to vcm); it ends 5 ns before p2 falls in cycle 96 (phi2; the CMFB
-*    rings for about 50 cycles from the start values at the slow corners).
-* 2. The end values of vctl, outp, outn, sp, sn are read; vctl and the CI voltages (sp - outp,
-*    sn - outn) become the values of hold sources.
-* 3. The phases are frozen in phi2 (p2, p2d = vdd; p1, p1d = 0), vctl is held by a source (1 Ohm),
-*    each CI by a source in series with 1 GOhm across it; op fails the run if outp, outn, sp or sn
-*    sits more than 5 mV from the transient's value.
-* 4. The cell's summing and output nodes are internal to one net each (gates, CI and CS top plates
-*    share sp), so the loop cannot be cut in a wire. Two AC runs inject a differential test current,
-*    first into sp/sn, then into outp/outn (DC 0: the operating point is untouched), and give the
-*    differential two-port Z of the whole loop with its loads. The amplifier is the only
-*    non-reciprocal part, so the return ratio for its transconductance gm = y21 - y12 is
-*        T = -gm y12 / (y11 y22 - y12^2) = z12 (z12 - z21) / (z11 z22 - z12^2)
-*    (Bode's return ratio; 1 + T = det Y / det Yp, Yp the two-port without gm). ugf_hz = the first
-*    fall of |T| through 1; pm_deg = 180 + arg T there, the phase unwrapped from T(DC) > 0.
-*    pm_bare_deg removes the external load (y22 - j w CL/2) to show the cell's own phi2 load.
 .param mode=0 xin=0.5
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
 .param ncyc = 96
@@ -42,14 +22,14 @@ Vk2     k2     0  PULSE(0 1 0 1n 1n {tper/2-5n} {tper})
 Vk2d    k2d    0  PULSE(0 1 0 1n 1n {tper/2-4n} {tper})
 Vk1     k1     0  PULSE(0 1 {tper/2} 1n 1n {tper/2-5n} {tper})
 Vk1d    k1d    0  PULSE(0 1 {tper/2} 1n 1n {tper/2-4n} {tper})
-Bp2     p2     0  V = {vdd}*max(v(k2), v(hold))
-Bp2d    p2d    0  V = {vdd}*max(v(k2d), v(hold))
-Bp1     p1     0  V = {vdd}*v(k1)*(1 - v(hold))
-Bp1d    p1d    0  V = {vdd}*v(k1d)*(1 - v(hold))
-Bp2b    p2b    0  V = {vdd}*(1 - max(v(k2), v(hold)))
-Bp2db   p2db   0  V = {vdd}*(1 - max(v(k2d), v(hold)))
-Bp1b    p1b    0  V = {vdd}*(1 - v(k1)*(1 - v(hold)))
-Bp1db   p1db   0  V = {vdd}*(1 - v(k1d)*(1 - v(hold)))
+Bp2     p2s     0  V = {vdd}*max(v(k2), v(hold))
+Bp2d    p2ds    0  V = {vdd}*max(v(k2d), v(hold))
+Bp1     p1s     0  V = {vdd}*v(k1)*(1 - v(hold))
+Bp1d    p1ds    0  V = {vdd}*v(k1d)*(1 - v(hold))
+Bp2b    p2bs    0  V = {vdd}*(1 - max(v(k2), v(hold)))
+Bp2db   p2dbs   0  V = {vdd}*(1 - max(v(k2d), v(hold)))
+Bp1b    p1bs    0  V = {vdd}*(1 - v(k1)*(1 - v(hold)))
+Bp1db   p1dbs   0  V = {vdd}*(1 - v(k1d)*(1 - v(hold)))
 * next stage's sampling load (CS2 0.2 pF and its switches)
 CLP     outp   vcm  {cload}
 CLN     outn   vcm  {cload}
@@ -63,6 +43,16 @@ Rcin    sn     cin  1e18
 * differential test currents for the two-port (DC 0); + into sp and outp, out of sn and outn
 Iis     sn     sp   DC 0 AC 0
 Iio     outn   outp DC 0 AC 0
+
+* sources reach the block through 1 kOhm
+Rp2     p2s    p2    1k
+Rp2d    p2ds   p2d   1k
+Rp1     p1s    p1    1k
+Rp1d    p1ds   p1d   1k
+Rp2b    p2bs   p2b   1k
+Rp2db   p2dbs  p2db  1k
+Rp1b    p1bs   p1b   1k
+Rp1db   p1dbs  p1db  1k
 
 Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
 * start near the balanced state: vctl from gmin at t = 0 (all switches open) sat at -0.33 V and the
@@ -125,6 +115,8 @@ if dvop_mv > 5
   quit 1
 end
 * --- 4: differential two-port by current injection, two AC runs ---
+* The loop can't be cut in a wire (sp is one net of gates, CI and CS), so the return ratio of the
+* amplifier's gm comes from the two-port: T = z12 (z12 - z21) / (z11 z22 - z12^2).
 alter @iis[acmag] = 1
 alter @iio[acmag] = 0
 ac dec 50 1 1g

@@ -1,44 +1,56 @@
 int2_start: bd_int2 start-up from a supply ramp, DM loop closed by E-sources
-* Row: int2_startup (int2_start.settle_cycles, locked; design review R4).
-* How (the method of int1_start): VDD ramps 0 to {vdd} in 20 clock cycles with the clock running
-* (phases follow the ramping supply); the DM loop is closed by E-sources, inp = vcm - (outp - outn)/2
-* and inn = vcm + (outp - outn)/2 (input CM stays vcm); dp = dn = vcm. 120 cycles are run.
-* Outputs are sampled at each phi2 end (1 ns before p2 falls). settle_cycles = the number of
-* cycles, from the start of the ramp, after which every sample has |CM - vcm| <= 30 mV and
-* |DM - last DM| <= 1 mV; 9999 if the last sample misses the CM target (never settled).
-* Also printed: vocm_mv (|CM - vcm| at the last sample) and vdm_mv (last DM).
-* Load: the comparator's input (about 10 fF a side) plus 10 fF of wire.
-.param mode=0 xin=0.5
+.param mode=0 xin=0.5 vlate=0
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
 .param tramp = {20*tper}
+.param tc0 = {vlate > 0 ? 20*tper : 1n}
+.param tc1 = {vlate > 0 ? 25*tper : tramp}
+.param vkick = 0.05
 .param ncyc = 120
 .param tend = {ncyc*tper}
 .options rshunt=1e12
 
 Vdd     vdd    0  PWL(0 0 {tramp} {vdd})
 Vss     vss    0  0
-Vcm     vcm    0  {vcm}
 Bmode   mode   0  V = {mode}*v(vdd)
-Vdp     dp     0  {vcm}
-Vdn     dn     0  {vcm}
-* DM loop closure; the input CM stays vcm
-Einp    inp    vcm  VOL = '-(v(outp) - v(outn))/2'
-Einn    inn    vcm  VOL = '(v(outp) - v(outn))/2'
-* phases as unit pulses scaled by the ramping supply: phi2 = clk low first half, phi1 second
-* half; 1 ns edges; p1/p2 fall 1 ns before p1d/p2d; 2 ns from p1d/p2d low to the other's rise
+
+* vcm and the DAC levels follow the supply ramp, or arrive late (vlate = 1)
+Vcmr    cmr    0  PWL(0 0 {tc0} 0 {tc1} 1)
+Bcm     vcm    0  V = {vcm}*v(cmr)
+Bdp     dp     0  V = {vcm}*v(cmr)
+Bdn     dn     0  V = {vcm}*v(cmr)
+
+* DM loop closure through 1 kOhm a side; the input CM stays vcm. A kick of {vkick} a side in
+* cycles 16 to 20 starts the DM away from zero.
+Vkick   kick   0  PWL(0 0 {16*tper} 0 {16*tper+1n} {vkick} {20*tper} {vkick} {20*tper+1n} 0)
+Einp    inpe   vcm  VOL = '-(v(outp) - v(outn))/2 + v(kick)'
+Einn    inne   vcm  VOL = '(v(outp) - v(outn))/2 - v(kick)'
+Rinp    inpe   inp  1k
+Rinn    inne   inn  1k
+
+* phases as unit pulses scaled by the ramping supply, through 1 kOhm: phi2 first, 1 ns edges,
+* p1/p2 fall 1 ns before p1d/p2d, 2 ns from p1d/p2d low to the other's rise
 Vk2     k2     0  PULSE(0 1 0 1n 1n {tper/2-5n} {tper})
 Vk2d    k2d    0  PULSE(0 1 0 1n 1n {tper/2-4n} {tper})
 Vk1     k1     0  PULSE(0 1 {tper/2} 1n 1n {tper/2-5n} {tper})
 Vk1d    k1d    0  PULSE(0 1 {tper/2} 1n 1n {tper/2-4n} {tper})
-Bp2     p2     0  V = v(k2)*v(vdd)
-Bp2d    p2d    0  V = v(k2d)*v(vdd)
-Bp1     p1     0  V = v(k1)*v(vdd)
-Bp1d    p1d    0  V = v(k1d)*v(vdd)
-Bp2b    p2b    0  V = (1 - v(k2))*v(vdd)
-Bp2db   p2db   0  V = (1 - v(k2d))*v(vdd)
-Bp1b    p1b    0  V = (1 - v(k1))*v(vdd)
-Bp1db   p1db   0  V = (1 - v(k1d))*v(vdd)
-* next stage: the comparator's input (about 10 fF a side) plus 10 fF of wire
+Bp2     p2s    0  V = v(k2)*v(vdd)
+Bp2d    p2ds   0  V = v(k2d)*v(vdd)
+Bp1     p1s    0  V = v(k1)*v(vdd)
+Bp1d    p1ds   0  V = v(k1d)*v(vdd)
+Bp2b    p2bs   0  V = (1 - v(k2))*v(vdd)
+Bp2db   p2dbs  0  V = (1 - v(k2d))*v(vdd)
+Bp1b    p1bs   0  V = (1 - v(k1))*v(vdd)
+Bp1db   p1dbs  0  V = (1 - v(k1d))*v(vdd)
+Rp2     p2s    p2    1k
+Rp2d    p2ds   p2d   1k
+Rp1     p1s    p1    1k
+Rp1d    p1ds   p1d   1k
+Rp2b    p2bs   p2b   1k
+Rp2db   p2dbs  p2db  1k
+Rp1b    p1bs   p1b   1k
+Rp1db   p1dbs  p1db  1k
+
+* next stage: the comparator input and wire
 CLP     outp   vss  20f
 CLN     outn   vss  20f
 
@@ -64,7 +76,18 @@ while k < ncyc
   let k = k + 1
 end
 let dlast = dm[ncyc-1]
-* last sample that misses either target; settled after it
+
+* the kick must reach the output, or the DM criterion is empty
+let dpeak = 0
+let k = 20
+while k < 30
+  if abs(dm[k]) > dpeak
+    let dpeak = abs(dm[k])
+  end
+  let k = k + 1
+end
+
+* settled after the last sample that misses CM within 30 mV of vcm or DM within 1 mV of its end
 let kbad = -1
 let k = 0
 while k < ncyc
@@ -74,11 +97,12 @@ while k < ncyc
   let k = k + 1
 end
 let settle_cycles = kbad + 2
-if kbad >= ncyc - 1
+if kbad >= ncyc - 1 | abs(dlast) > 0.02 | dpeak < 0.02
   let settle_cycles = 9999
 end
 let vocm_mv = abs(cm[ncyc-1] - vmid)*1e3
 let vdm_mv = dlast*1e3
-print settle_cycles vocm_mv vdm_mv
+let kick_mv = dpeak*1e3
+print settle_cycles vocm_mv vdm_mv kick_mv
 .endc
 .end

@@ -1,15 +1,4 @@
 int2_step: bd_int2 amplifier gain from a clocked transient ramp, CMFB running
-* Row: int2_gain (int2_step.gain_db, locked). Also printed: gain_min_db (least local gain over
-* +-0.37 V a side), idd_ua (block supply current) and vocm_mv (output CM error), unlocked.
-* How (architecture.md, Corners, benches and rows): dp = dn = vcm throughout, CS2/CI2 = 0.4.
-* 40 cycles of zero input let the CMFB settle; 10 cycles of -0.12 V a side drive the output to
-* about -0.48 V a side; then 100 cycles of +25 mV a side ramp the output up by 10 mV a side a
-* cycle through +-0.45 V. vout and the summing nodes are sampled at each phi2 end (1 ns before p2
-* starts to fall). gain_db = 20 log10(-d vout_dm / d vsum_dm) between the two samples around
-* vout_dm = 0; gain_min_db = the least such neighbour gain with both samples within +-0.37 V a side.
-* The s(x) table for the model: lines "sx <vout a side, V> <vsum a side, V> <vout cm, V>"
-* (a side = half the differential value), one per sample in +-0.45 V a side.
-* idd_ua = mean block supply current over the settled zero-input cycles 30 to 40.
 .param mode=0 xin=0.5
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
 .param tz = {40*tper}
@@ -25,21 +14,33 @@ Vmode   mode   0  {mode*vdd}
 Vdp     dp     0  {vcm}
 Vdn     dn     0  {vcm}
 * input a side: 0 until tz, -0.12 V until tdr, then +25 mV; changes in mid-phi2 (bottom plates on dp/dn)
-Vip     inp    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm-0.12} {tdr+tper/4} {vcm-0.12} {tdr+tper/4+1n} {vcm+0.025})
-Vin     inn    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm+0.12} {tdr+tper/4} {vcm+0.12} {tdr+tper/4+1n} {vcm-0.025})
+Vip     inps    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm-0.12} {tdr+tper/4} {vcm-0.12} {tdr+tper/4+1n} {vcm+0.025})
+Vin     inns    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm+0.12} {tdr+tper/4} {vcm+0.12} {tdr+tper/4+1n} {vcm-0.025})
 * phases: phi2 = clk low first half, phi1 second half; 1 ns edges; p1/p2 start to fall 1 ns
 * before p1d/p2d; 2 ns from p1d/p2d low to the other phase's rise; complements exact inverses
-Vp2     p2     0  PULSE(0 {vdd} 0 1n 1n {tper/2-5n} {tper})
-Vp2d    p2d    0  PULSE(0 {vdd} 0 1n 1n {tper/2-4n} {tper})
-Vp1     p1     0  PULSE(0 {vdd} {tper/2} 1n 1n {tper/2-5n} {tper})
-Vp1d    p1d    0  PULSE(0 {vdd} {tper/2} 1n 1n {tper/2-4n} {tper})
-Vp2b    p2b    0  PULSE({vdd} 0 0 1n 1n {tper/2-5n} {tper})
-Vp2db   p2db   0  PULSE({vdd} 0 0 1n 1n {tper/2-4n} {tper})
-Vp1b    p1b    0  PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-5n} {tper})
-Vp1db   p1db   0  PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-4n} {tper})
+Vp2     p2s     0  PULSE(0 {vdd} 0 1n 1n {tper/2-5n} {tper})
+Vp2d    p2ds    0  PULSE(0 {vdd} 0 1n 1n {tper/2-4n} {tper})
+Vp1     p1s     0  PULSE(0 {vdd} {tper/2} 1n 1n {tper/2-5n} {tper})
+Vp1d    p1ds    0  PULSE(0 {vdd} {tper/2} 1n 1n {tper/2-4n} {tper})
+Vp2b    p2bs    0  PULSE({vdd} 0 0 1n 1n {tper/2-5n} {tper})
+Vp2db   p2dbs   0  PULSE({vdd} 0 0 1n 1n {tper/2-4n} {tper})
+Vp1b    p1bs    0  PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-5n} {tper})
+Vp1db   p1dbs   0  PULSE({vdd} 0 {tper/2} 1n 1n {tper/2-4n} {tper})
 * next stage: the comparator's input (a few fF)
 CLP     outp   vss  5f
 CLN     outn   vss  5f
+
+* sources reach the block through 1 kOhm
+Rinp    inps   inp   1k
+Rinn    inns   inn   1k
+Rp2     p2s    p2    1k
+Rp2d    p2ds   p2d   1k
+Rp1     p1s    p1    1k
+Rp1d    p1ds   p1d   1k
+Rp2b    p2bs   p2b   1k
+Rp2db   p2dbs  p2db  1k
+Rp1b    p1bs   p1b   1k
+Rp1db   p1dbs  p1db  1k
 
 Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int2
 .ic v(sp)={vcm} v(sn)={vcm} v(outp)={vcm} v(outn)={vcm} v(xdut.g)={vcm} v(xdut.cfl)={vcm} v(xdut.y)={vcm}

@@ -1,36 +1,30 @@
-mod: the botdelta modulator on transistors, from a supply ramp
-* Rows: ones_density (locked; own ones_density_tt at tt), power_a, power_b (stretch),
-* int1_vocm, int2_vocm (own, R3).
-* How (architecture.md, Corners, benches and rows; design review R4): VDD ramps 0 to {vdd} in 20
-* clock cycles with the clock running, 64 cycles settle, then 256 are counted. The input is a DC
-* xin (fraction of the 0.8 V differential full scale) through 1 kOhm a side at vcm.
-* ones_err = |ones - (1 + xdc)/2|, with ones = the count of bs = 1 sampled at the middle of each
-* counted cycle's phi2 (the decision latched after the last p1 rise), over 256.
-* power_uw = mean VDD power over the counted cycles (reference, input and clock sources excluded).
-* int1_vocm_mv, int2_vocm_mv = worst |output CM - vcm| of each integrator sampled at each counted
-* phi2 end (settled outputs, as the next stage samples them).
+mod: the botdelta modulator on transistors from a supply ramp, ones density, power and decisions
 .param mode=0 xin=0.5
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
 .param ncnt = 256
 .param tramp = {20*tper}
 .param tcnt0 = {84*tper}
 .param tend = {tcnt0 + ncnt*tper + tper/4}
+* the latch regenerates within a few time steps: at reltol 1e-3 the step, not x2, decided it
+.options reltol=3e-4
 
-* supplies and references: VDD ramps; references are ideal sources, excluded from power
+* supply ramp; references, vcm and the input follow it, so no pin rises above vdd
 Vdd     vdd    0  PWL(0 0 {tramp} {vdd})
 Vss     vss    0  0
-Vrefp   vrefp  0  {vrefp}
-Vrefn   vrefn  0  {vrefn}
-Vcm     vcm    0  {vcm}
-* differential DC input through 1 kOhm a side, centred on vcm
-Vsp     sigp   0  {vcm + xin*(vrefp - vrefn)/2}
-Vsn     sign   0  {vcm - xin*(vrefp - vrefn)/2}
+Brefp   vrefp  0  V = {vrefp/vdd}*v(vdd)
+Brefn   vrefn  0  V = {vrefn/vdd}*v(vdd)
+Bcm     vcm    0  V = {vcm/vdd}*v(vdd)
+
+* dc input through 1 kOhm a side
+Bsp     sigp   0  V = {(vcm + xin*(vrefp - vrefn)/2)/vdd}*v(vdd)
+Bsn     sign   0  V = {(vcm - xin*(vrefp - vrefn)/2)/vdd}*v(vdd)
 Rsp     sigp   inp  1k
 Rsn     sign   inn  1k
-* clock with real edges (1 ns), low first (phi2), rising at tper/2; it follows the ramping supply
+
+* clock with 1 ns edges through its source impedance, low (phi2) first
 Vck0    ck0    0  PULSE(0 1 {tper/2} 1n 1n {tper/2 - 1n} {tper})
-Bclk    clk    0  V = v(ck0)*v(vdd)
-* static mode pin at the supply's level
+Bclk    ck1    0  V = v(ck0)*v(vdd)
+Rclk    ck1    clk  1k
 Bmode   mode   0  V = {mode}*v(vdd)
 
 Xmod    inp inn vrefp vrefn vcm clk mode bs vdd vss  bd_mod
@@ -38,7 +32,6 @@ Xmod    inp inn vrefp vrefn vcm clk mode bs vdd vss  bd_mod
 
 * steps per clock period, so Mode B costs what Mode A does
 .tran {tper/200} {tend} 0 {tper/100}
-* the deck's parameters as vectors for the control block
 .csparam tp = {tper}
 .csparam t0 = {tcnt0}
 .csparam ncnt = {ncnt}
@@ -47,24 +40,41 @@ Xmod    inp inn vrefp vrefn vcm clk mode bs vdd vss  bd_mod
 .csparam xdc = {xin}
 
 .control
-save v(bs) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vdd) v(vdd)
+save v(bs) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.p1) i(vdd) v(vdd)
 run
-* counted window: cycles 84 to 339; cycle k has phi2 from k*tp to (k+1/2)*tp
+
+* counted cycle k: phi2 from t0 + k tp, clk rises at t0 + (k + 1/2) tp, the comparator decides
+* on p1's rise after it
+let vh = vsup/2
 let ones = 0
+let wrong = 0
 let cm1 = 0
 let cm2 = 0
 let k = 0
 while k < ncnt
   let tb = t0 + (k + 0.25)*tp
   let te = t0 + (k + 0.5)*tp - 3e-9
+  let tc = t0 + (k + 0.5)*tp - 2e-9
+  let tq = t0 + (k + 1.25)*tp
   meas tran bsk find v(bs) at=$&tb
   meas tran c1k find v(xmod.x1p) at=$&te
   meas tran c1m find v(xmod.x1n) at=$&te
   meas tran c2k find v(xmod.x2p) at=$&te
   meas tran c2m find v(xmod.x2n) at=$&te
+  meas tran tx when v(xmod.p1)=$&vh rise=1 td=$&tc
+  meas tran x2p find v(xmod.x2p) at=$&tx
+  meas tran x2n find v(xmod.x2n) at=$&tx
+  meas tran bsq find v(bs) at=$&tq
   if bsk > vsup/2
     let ones = ones + 1
   end
+
+  * the decision taken on this p1 rise against the x2 it saw there
+  let x2 = x2p - x2n
+  if (x2 > 5e-3 & bsq < vsup/2) | (x2 < -5e-3 & bsq > vsup/2)
+    let wrong = wrong + 1
+  end
+
   let e1 = abs((c1k + c1m)/2 - vmid)
   let e2 = abs((c2k + c2m)/2 - vmid)
   if e1 > cm1
@@ -75,6 +85,7 @@ while k < ncnt
   end
   let k = k + 1
 end
+
 let t1 = t0 + ncnt*tp
 let pw = -v(vdd)*i(vdd)
 meas tran pavg avg pw from=$&t0 to=$&t1
@@ -82,7 +93,8 @@ let ones_err = abs(ones/ncnt - (1 + xdc)/2)
 let power_uw = pavg*1e6
 let int1_vocm_mv = cm1*1e3
 let int2_vocm_mv = cm2*1e3
+let wrong_decisions = wrong
 echo "ones = $&ones of 256"
-print ones_err power_uw int1_vocm_mv int2_vocm_mv
+print ones_err power_uw int1_vocm_mv int2_vocm_mv wrong_decisions
 .endc
 .end

@@ -1,0 +1,97 @@
+# botdelta testbenches
+
+Every bench is a plain ngspice deck in benches/ that prints its figures as `name = value`;
+signoff/botdelta.toml says which row each figure serves. The deck parameters are mode (0 = Mode A,
+2.56 MHz; 1 = Mode B, 256 kHz) and, where a bench has them, xin (DC input as a fraction of the
+0.8 V differential full scale) and vlate. Transient decks set their steps per clock period, so Mode
+B costs what Mode A does. Clocks, phases and signals reach each block through 1 kOhm with 1 ns edges.
+A measure that fails, or a reading outside the method's assumptions, ends the run with an error,
+so no figure is printed from a stale value.
+
+## Phases in the block benches
+
+The integrator benches make the eight phase lines from unit pulses scaled by the supply: phi2 is
+the first half of each cycle, phi1 the second; p1 and p2 fall 1 ns before p1d and p2d, and 2 ns
+pass from p1d or p2d low to the other phase's rise. The modulator bench uses bd_clkgen instead.
+
+## mod
+
+The whole modulator (top/bd_mod.spice) starts from a supply ramp of 20 cycles; the references, vcm
+and the input follow the ramp, so no pin rises above vdd. After 64 more cycles, 256 are counted.
+
+| figure | how |
+|---|---|
+| ones_err | abs(ones/256 - (1 + xin)/2), bs read in mid phi2 |
+| power_uw | mean VDD power over the counted cycles (references, input and clock sources excluded) |
+| int1_vocm_mv, int2_vocm_mv | worst abs(output CM - vcm) of each integrator at each counted phi2 end |
+| wrong_decisions | decisions against the sign of x2 at clk's rise, where abs(x2) > 5 mV |
+
+The latch regenerates within a few time steps, so at the default reltol the step, not x2, decided
+819 of 5100 decisions in an earlier CI run. The deck runs at reltol = 1e-4.
+
+## int1_step, int2_step
+
+dp = dn = vcm. 40 cycles of zero input let the CMFB settle; a negative input then drives the
+output to about -0.5 V a side, and 100 cycles of a small positive input ramp it through +-0.45 V a
+side at about 10 mV a cycle. The output and the summing nodes are sampled at each phi2 end.
+gain_db = 20 log10(-d vout / d vsum) between the two samples around the balanced output;
+gain_min_db is the least neighbour gain over +-0.37 V a side. The lines `sx vout vsum vcm` (a side,
+volts) are the s(x) table for the model. idd_ua is the block's supply current over cycles 30 to 40.
+
+## int1_start, int2_start, int1_offset
+
+The supply ramps over 20 cycles; vcm and dp = dn = vcm follow it, or, with vlate = 1, arrive from
+cycle 20 to 25. The differential loop is closed by E-sources, inp = vcm - (outp - outn)/2 + kick
+and inn = vcm + (outp - outn)/2 - kick, so the input CM stays at vcm. A kick of 50 mV a side in
+cycles 16 to 20 moves the output DM away from zero.
+
+settle_cycles counts from the start of the ramp to the last phi2-end sample that misses either
+target (output CM within 30 mV of vcm, DM within 1 mV of its last value), plus one. It reads 9999
+when the last sample misses, when the last DM is more than 20 mV from zero, or when the kick moved
+the DM by less than 20 mV (a dead block, or a DM loop that never left zero).
+
+int1_offset runs the same closure for 80 cycles: the settled input DM is the input-referred offset,
+vos_mv, the mean of the last four samples. It fails when the output CM is more than 30 mV off or
+the DM still moves by more than 0.1 mV.
+
+## int1_settle
+
+Four copies of bd_int1, each loaded by a bd_int2 whose CS2 takes the DAC level in phi2. In cycle
+63 the inputs step to xin = +-0.9 and the DAC levels to the opposite decision; cycle 64's phi2
+integrates the step. Two copies run the real phases; the other two run cycle 64's phi2 ten times as
+long, then one normal phi1. The output DM change is read 1 ns before the end of the phi1 that
+follows, where int2 samples it. unsettled_pct = 100 abs(dV - dV_long) / abs(dV_long), the worse
+sign. The run fails when a start CM is more than 30 mV from vcm or the long copy's change is more
+than 10 % from CS1/CI1 (in - d), so that a dead or railed block gives no figure.
+
+## int1_loop, int2_loop
+
+A clocked transient of 96 cycles ends 5 ns before p2 falls. vctl and each CI's voltage are then held
+by sources (the CIs through 1 GOhm), the phases are frozen in phi2, and the operating point is
+solved again; the run fails if an output or summing node moved by more than 5 mV. Two AC runs
+inject a differential test current into sp/sn and into outp/outn, and the return ratio of the
+amplifier's transconductance follows from the two-port, T = z12 (z12 - z21) / (z11 z22 - z12^2).
+pm_deg = 180 + arg T at the first fall of abs(T) through 1.
+
+## int1_ratio
+
+p2 and p2d are held closed and sp, sn held at vcm by sources. The outputs step by 0.2 V, then the
+CS1 bottom plates (dp, dn) by 0.2 V; the charge through each held summing node, less the same span
+before the step, gives CI_eff and CS_eff. err_pct = 100 abs(CI_eff / CS_eff / 5 - 1), the worse
+side.
+
+## cmp
+
+The comparator is clocked through 1 kOhm, its inputs driven through 10 kOhm and 0.1 pF a side.
+Eight decisions at each input CM (0.65, 0.9 and 1.15 V): +1 mV, -0.54 V, +1 mV, -1 mV, +0.54 V,
++1 mV, -0.54 V, -1 mV. A 1 mV decision follows a large one of each sign, so a comparator that
+toggles, sticks or remembers its last decision fails. q and qb are checked 40 ns after clk rises
+and again 2 ns before the next rise. err_count counts the wrong decisions; tdec_ns is the slowest
+decision where q reverses.
+
+## clk
+
+bd_clkgen with 60 fF on each of its eight lines. gap_min_ns is the time from the last line of the
+closing phase off to the first line of the opening phase on, over p, pb, pd and pdb, at both clock
+edges (vdd/2 crossings). dly_min_ns and dly_max_ns span the bottom-plate delays of both phases and
+both complements; skew_max_ns is the largest crossing difference between a line and its complement.
