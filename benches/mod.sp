@@ -5,8 +5,9 @@ mod: the botdelta modulator on transistors from a supply ramp, ones density, pow
 .param tramp = {20*tper}
 .param tcnt0 = {84*tper}
 .param tend = {tcnt0 + ncnt*tper + tper/4}
-* the latch regenerates within a few time steps: at reltol 1e-3 the step, not x2, decided it
-.options reltol=3e-4
+* the latch regenerates within a few time steps: at reltol 1e-3 (and 3e-4 at sf_cold) the step,
+* not x2, decided some of them
+.options reltol=1e-4
 
 * supply ramp; references, vcm and the input follow it, so no pin rises above vdd
 Vdd     vdd    0  PWL(0 0 {tramp} {vdd})
