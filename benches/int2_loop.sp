@@ -34,9 +34,10 @@ Bp1db   p1dbs   0  V = {vdd}*(1 - v(k1d)*(1 - v(hold)))
 CLP     outp   vss  {cload}
 CLN     outn   vss  {cload}
 * holds, open during the transient (1e18 Ohm); set after it: vctl through 1 Ohm, each CI through 1 GOhm
-* vctl's hold: the output CM moves 30 to 90 mV per mV of vctl, so vctl held at its transient value
-* does not give back the transient's CM. The hold is servoed on the CM error (x 3) through a 1e6 s
-* low-pass: closed in op, open at every AC frequency, where vctl is held as by a source.
+* vctl's hold: the output CM can move tens of mV per mV of vctl (30 to 90 in the first cut), so
+* vctl held at its transient value need not give back the transient's CM. The hold is servoed on
+* the CM error (x 3) through a 1e6 s low-pass: closed in op, open at every AC frequency, where
+* vctl is held as by a source.
 Vctlh   vctlh0 0    {vcm}
 Ectlh   vctlh  vctlh0  srv 0  3
 Vcmt    cmt    0    {vcm}
