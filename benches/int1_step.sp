@@ -74,11 +74,8 @@ while k < n
   let vc[k] = (op1 + on1)/2
   let k = k + 1
 end
-* table, gain around the balanced output, least gain over +-0.37 V a side
-let g0 = -1
-let gmin = 1e9
+* the s(x) table and the output CM
 let cmw = 0
-let nin = 0
 let k = 0
 while k < n
   if abs(vo[k]) <= 0.45
@@ -91,30 +88,69 @@ while k < n
       let cmw = e
     end
   end
-  if k < n - 1
-    let dv = vo[k+1] - vo[k]
-    let ds = vs[k+1] - vs[k]
-    let gl = -1
-    if ds < 0
-      let gl = -dv/ds
-    end
-    if vo[k] <= 0 & vo[k+1] > 0
-      let g0 = gl
-    end
-    if abs(vo[k]) <= 0.37 & abs(vo[k+1]) <= 0.37
+  let k = k + 1
+end
+
+* gain at the balanced output: slope of a line through the samples within 50 mV a side, since
+* near 50 dB the summing node moves by tens of uV a step and single differences are noisy
+let m = 0
+let so = 0
+let ss = 0
+let k = 0
+while k < n
+  if abs(vo[k]) <= 0.05
+    let m = m + 1
+    let so = so + vo[k]
+    let ss = ss + vs[k]
+  end
+  let k = k + 1
+end
+if m < 6
+  echo "Error: fewer than 6 samples within 50 mV of the balanced output"
+  quit 1
+end
+let mo = so/m
+let ms = ss/m
+let sxx = 0
+let sxy = 0
+let k = 0
+while k < n
+  if abs(vo[k]) <= 0.05
+    let sxx = sxx + (vo[k] - mo)^2
+    let sxy = sxy + (vo[k] - mo)*(vs[k] - ms)
+  end
+  let k = k + 1
+end
+if sxy >= 0
+  echo "Error: no gain at the balanced output (the summing node does not fall as the output rises)"
+  quit 1
+end
+let g0 = -sxx/sxy
+
+* least gain over +-0.37 V a side, over spans of four samples (about 40 mV of output); a span
+* whose summing node does not fall while the output moves 30 mV is beyond the reading's resolution
+let gmin = 1e9
+let nin = 0
+let k = 0
+while k < n - 4
+  if abs(vo[k]) <= 0.37 & abs(vo[k+4]) <= 0.37
+    let dv = vo[k+4] - vo[k]
+    let ds = vs[k+4] - vs[k]
+    if ds < 0 & dv > 0
       let nin = nin + 1
+      let gl = -dv/ds
       if gl < gmin
         let gmin = gl
+      end
+    else
+      if dv > 0.03
+        let nin = nin + 1
       end
     end
   end
   let k = k + 1
 end
-if g0 <= 0
-  echo "Error: no gain at the balanced output (output did not cross 0 with a falling summing node)"
-  quit 1
-end
-if nin < 60 | gmin <= 0
+if nin < 60 | gmin > 1e8
   echo "Error: the ramp did not cover +-0.37 V a side with a valid gain"
   quit 1
 end

@@ -73,12 +73,25 @@ inject a differential test current into sp/sn and into outp/outn, and the return
 amplifier's transconductance follows from the two-port, T = z12 (z12 - z21) / (z11 z22 - z12^2).
 pm_deg = 180 + arg T at the first fall of abs(T) through 1.
 
+int2_loop also servoes its vctl hold on the output CM error through a low-pass of 1e6 s, closed in
+the operating point and open at every AC frequency; vtrim_mv prints how far it moved vctl.
+
 ## int1_ratio
 
 p2 and p2d are held closed and sp, sn held at vcm by sources. The outputs step by 0.2 V, then the
 CS1 bottom plates (dp, dn) by 0.2 V; the charge through each held summing node, less the same span
 before the step, gives CI_eff and CS_eff. err_pct = 100 abs(CI_eff / CS_eff / 5 - 1), the worse
 side.
+
+## dac
+
+A second bd_dac, on references of its own through 20 Ohm, has y and yb tied and swept from 0 to vdd
+in a DC run: every static input state, the SR latch's passing state y = yb = 1 and each mux's gate
+crossover among them. short_ua is the worst current from vrefp into vrefn. A transient drives the
+first DAC from bd_cmp, whose decision changes every cycle, into the modulator's wire loads and 1 pF
+and 0.2 pF sampling capacitors through lvt switches. settle_ns is the time from phi2's start until
+CS1's bottom plate stays within 0.1 mV of its end value; overlap_ns is the time y and yb are both
+above vdd/2. The run fails when an output does not swing 0.8 V.
 
 ## cmp
 

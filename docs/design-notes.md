@@ -64,35 +64,63 @@ numbered here (three recorded attempts before a row may be called out of reach).
 
 1. **Gain at L = 2 um.** L = 2 um gave 39 to 41 dB in DC sweeps of the first cut (earlier session,
    recorded in the cell's comment; the sweeps are not kept). Fix: L = 3 um;
-   int2_step at tt then gave gain_db 44.1 / 43.5 dB (Mode A / Mode B; same run as above).
+   int2_step at tt then gave gain_db 44.1 / 43.5 dB (Mode A / Mode B; run 48ff9a3).
+2. **Mode B at the hot corners: leakage onto vctl (C2).** int2_start printed 9999 at ff_hot and
+   fs_hot in Mode B, int2_loop's held operating point moved 86 and 58 mV there, and the modulator's
+   int2_vocm read 108 mV at ff_hot, Mode B (run 48ff9a3). The mode switch XGHP (off in Mode B)
+   leaked 8.4 nA onto vctl, which 2 x 25 fF of refresh capacitance restores once in a 3.9 us cycle,
+   and the CMFB's reference integrator saturated. Fix: the six mode switches on vctl are gone.
+   Group 2's header and footer gates stay on vctl, and Mode B cuts group 2 with switches in series
+   with its header and footer in the supply path, so nothing switched touches vctl. int2_vocm at
+   ff_hot, Mode B fell to 5.5 mV, and vctl sits at 0.79 V (ff_hot) and 0.87 V (fs_hot) in Mode B with
+   Y at 0.66 and 0.71 V (a diagnostic copy of int2_loop; table below for the rows).
+3. **R6: the held operating point moved (int2_pm no figure at 6 of 10 runs).** With the CIs and
+   vctl held, the old cell's output CM moved 30 to 90 mV per mV of vctl and vctl was still settling
+   at phi2's end, so the held op landed 9 to 17 mV off in Mode A (run 48ff9a3). With the new cell
+   (items 2 and 4) the plain hold lands within 0.83 mV at ff_hot, ss_cold, sf_cold and fs_hot in both
+   modes (a diagnostic copy of int2_loop with the servo's gain at 0). int2_loop keeps a DC servo of
+   the output CM on the vctl hold through a 1e6 s low-pass, closed in op and open at every AC
+   frequency, as margin: it moves vctl by 0.50 mV at most, and the op by 0.70 mV at most.
+4. **C1: the header and footer set the current at the cold corners.** The regular-Vt header and
+   footer at low overdrive on one vctl, not the lvt PMOS, set int2's current: widening the PMOS from
+   0.8 to 3.2 um moved ss_cold, Mode A from 0.200 to 0.207 uA, four times the header and footer gave
+   2.3 times, and the tt / ss_cold current ratio was near 10 (a diagnostic DC deck with a servo on
+   vctl, not kept). Fix: lvt header and footer at long L (group 1 W 0.42, L 12; group 2 W 0.42, L 1),
+   which bring the ratio to about 3.9; inverter NMOS L = 6 and PMOS L = 4 raise the DC gain at
+   ss_cold from 41.4 to 46.2 dB. int2_step at ss_cold, Mode A went from 29.0 to 42.8 dB.
+5. **The narrow-width bin is no current ratio.** Group 2 drew 3.2 times group 1's current at 9 times
+   its width: the 0.42 um devices are much stronger per um. Group 2 was sized by simulation instead
+   (six times group 1's width, about 12 times its current).
+6. **CM loop ringing from gate area on vctl.** An intermediate cut with group 2's header and footer
+   at W 5, L 12 put about 1 pF of gate on vctl, and int2_loop failed "transient not settled" at
+   ff_hot and fs_hot, Mode A (the CM moved 9.8 mV in the last cycle). Fix: W 0.42, L 1, the same W/L
+   on 1/144 of the area.
 
-2. **Mode B at the hot corners: leakage onto vctl.** int2_start prints 9999 at ff_hot and fs_hot
-   in Mode B (output CM 105 mV and 31 mV below vcm from cycle 30 on); int2_loop's held operating
-   point moves 86 mV and 58 mV there; the modulator's int2_vocm reads 108 mV (ff_hot, Mode B)
-   (all run 48ff9a3).
-   In a schematic op at ff_hot the mode switch XGHP (regular 0.84/0.15, vctl to vh2 = vdd, off
-   in Mode B) leaks 8.4 nA onto vctl, which only 2 x 25 fF of refresh capacitance restores once in
-   a 3.9 us cycle; the CMFB's reference integrator then saturates (Y at 0.19 V against 0.69 V at
-   tt) (the leakage and Y from a diagnostic `--schematic` op and a diagnostic copy of int2_start,
-   on 11b1aa9). Open: take the mode switches off vctl's node in Mode B (group 2's header and footer gates
-   switched from a buffered copy, or long-L stacked switches), then re-run int2_start and mod at
-   ff_hot and fs_hot.
-3. **R6: the CM is ill-conditioned in vctl.** With the CIs and vctl held, int2's output CM moves
-   30 to 90 mV per mV of vctl (diagnostic copy of int2_loop with vctl moved by 0.5 mV, on
-   11b1aa9), and vctl is still settling by 0.1 to 0.8 mV at phi2's end (tau near
-   160 ns against 190 ns at ss_cold, Mode A), so the held operating point of int2_loop lands 9 to
-   17 mV off in Mode A at ss_cold, sf_cold, ff_hot and fs_hot and the row has no figure there
-   (run 48ff9a3).
-   The bench follows R6 as written. A diagnostic run that first trimmed the vctl hold source by a
-   secant search until the held output CM matched the transient's gave 88 to 91 deg at every
-   corner (trim under 0.9 mV, 5.8 mV at ff_hot and fs_hot in Mode B; `signoff sim ... int2_loop
-   --at vtrim=1` on the deck of the time, cells of 11b1aa9); that option was taken out of
-   the deck again, since it is not R6's method. Open: a faster, better-conditioned CM loop (more
-   Cc and Cr against the gate node, or a header that sets less of the CM gain).
-4. **Linear settling at the cold corners.** int2's loop crossing spans 1.0 MHz (ss_cold) to
-   14.6 MHz (ff_hot) in Mode A (the trimmed diagnostic runs above): its regular-Vt header and
-   footer run at low overdrive. Not yet
-   guarded by a row of its own; int2's error is shaped by the first integrator's gain.
+Figures of the new cell, Mode A / Mode B, from `signoff sim signoff/botdelta.toml BENCH --corner
+C` on the schematic (cells as on disk between 07:30 and 08:45 UTC, committed in 57efbe2 for
+bd_int2 and bd_dac; bd_int1 was being changed at the time):
+
+| corner | int2_step gain_db | idd_ua | int2_loop pm_deg | int2_start (vlate 0) | int2_start (vlate 1) | mod int2_vocm_mv |
+|---|---|---|---|---|---|---|
+| tt | 46.00 / 45.34 | 3.40 / 0.364 | 86.2 / 90.0 | 30 / 30 | 47 / 40 | 10.6 / 2.9 |
+| ss_cold | 42.81 / 43.65 | 0.88 / 0.114 | 85.9 / 90.9 | 36 / 30 | 51 / 39 | 10.7 / 7.1 |
+| sf_cold | 42.28 / 43.25 | 0.71 / 0.108 | 88.3 / 90.3 | 34 / 30 | 38 / 39 | 13.4 / 10.4 |
+| ff_hot | 44.91 / 43.87 | 6.32 / 0.719 | 85.0 / 90.4 | 30 / 30 | 48 / 40 | 12.3 / 5.5 |
+| fs_hot | 44.18 / 43.06 | 5.53 / 0.608 | 85.2 / 90.5 | 30 / 30 | 52 / 41 | 19.5 / 6.4 |
+
+int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot corners.
+
+## bd_dac
+
+1. **C11: the muxes made before they broke.** The NAND SR latch passes through q = qb = 1, and
+   with a TG mux every PMOS then conducts: the dac bench on the old cell read 277 to 758 uA from
+   vrefp into vrefn with y and yb tied high. Fix: the partners that carry little are dropped, a
+   PMOS alone on vrefp and an NMOS alone on vrefn with one gate, so q = qb = 1 turns on vrefp's
+   devices only. short_ua is now 0.21 uA at worst (ff_hot, in the gate crossover), and settling to
+   0.1 mV onto CS1 takes 41.4 ns at worst (sf_cold; 39.9 ns with the old cell). The charge drawn from
+   vrefp per decision change (qref_fc, 13.4 to 15.2 fC) cannot separate shoot-through from junction
+   charge, so the row is short_ua (dac bench, `signoff sim ... dac --corner C --at mode=0,1`, same
+   dates as above).
 
 ## bd_clkgen
 
@@ -130,3 +158,19 @@ numbered here (three recorded attempts before a row may be called out of reach).
    The first draft carried CS2 on int1's output through phi2 (2.51 % at tt, Mode A); in bd_mod
    CS2 leaves int1's output in phi2, so the deck switches it (1.67 %; both bench runs on 11b1aa9,
    the second equal to run 48ff9a3).
+6. **mod: the quantizer decided by the time step (C10).** At reltol 1e-3, 819 of the 5100 decisions
+   of the CI run at aee315e went against the sign of x2 held before them. The deck now counts
+   wrong_decisions (abs(x2) > 5 mV at p1's rise, decision against its sign). At sf_cold, Mode A,
+   xin = -0.5 (cells of cedcd12), reltol 3e-4 gave 3 wrong decisions of 256, against x2 of -83,
+   +109 and -16 mV, in about 4 minutes, and reltol 1e-4 gave none in about 8 minutes (`signoff sim
+   ... mod --corner sf_cold`, copies of the deck at those tolerances). The deck runs at 1e-4.
+7. **Start-up benches could not see a DM fault (C6).** With inp and inn crossed at bd_int1's input
+   switches (a copy of the cell of cedcd12), int1_start now prints 9999 at tt, Mode A, with vlate 0
+   and 1 (the DM rails to -1.8 V after the kick); the bench of 48ff9a3 read 20 cycles on the same
+   fault, by the review's count.
+8. **clk judged the NMOS lines only (C9).** With the p2b driver cut to W 0.42, L 1.5 (a copy of the
+   cell of 960dff9), clk at ff_hot reads gap_min_ns -2.63 with the new bench and 3.47 ns with the
+   bench of 48ff9a3.
+9. **A deck parameter named ln** clashes with ngspice's logarithm and stopped a dac run with
+   "Undefined parameter swx_nrds". Parameters now have longer names.
+
