@@ -2,26 +2,39 @@
 # tool (on this machine's PATH); only its last line SIGNOFF PASS is signed off.
 #   make install   what the project needs on a fresh machine (Debian packages; the tools it checks for)
 #   make run       the main job: the modulator at typical in both modes, xin = -0.5 and +0.5
-#   make test      every configuration in signoff/ through `signoff run`, whole, then the pending list
+#   make layout    bd_int1's layout from layout/bd_int1.tcl into build/layout (Magic)
+#   make test      the layout, then every configuration in signoff/ through `signoff run`, whole,
+#                  then the pending list
+#   make plots     docs/bd_int1_layout.png from the built layout
 #   make sim BENCH=name [CORNER=tt]   one bench at one corner while designing
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: install run test sim pending clean
+.PHONY: install run layout test sim plots pending clean
 
 install:
 	@bash tools/install.sh
 
-run:
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build && rm -f build/layout/bd_int1.gds
+	$(MAGIC) layout/bd_int1.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/bd_int1.gds
+
+plots: layout
+	$${PYTHON_EXE:-python3} layout/plot_bd_int1.py
+
+run: layout
 	signoff sim signoff/botdelta.toml mod --corner tt -j $(JOBS) --out build/signoff/run_mod
 
-test:
+test: layout
 	@status=0; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-sim:
+sim: layout
 	signoff sim signoff/botdelta.toml $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/signoff/sim_$(BENCH)
 
 pending:

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Installs what botdelta uses on a fresh machine of this project's kind (Debian, run as root).
-# The tools that come with the machine (ngspice, the SKY130 kit under PDK_ROOT, and `signoff`)
-# are checked for; a missing one fails here, loudly, rather than later as a skipped check.
+# The tools that come with the machine (ngspice, Magic, Netgen, KLayout, the SKY130 kit under
+# PDK_ROOT, and `signoff`) are checked for; a missing one fails here, loudly, rather than later as
+# a skipped check.
 set -euo pipefail
 need_apt=()
 for tool in make patch rsync; do
@@ -12,7 +13,7 @@ if ((${#need_apt[@]})); then
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
 missing=()
-for tool in ngspice signoff; do
+for tool in ngspice signoff magic netgen klayout; do
   command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 [ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || missing+=("the SKY130 kit under PDK_ROOT")
@@ -20,4 +21,4 @@ if ((${#missing[@]})); then
   echo "install: missing ${missing[*]}: this machine is not of the project's kind" >&2
   exit 1
 fi
-echo "install: make patch rsync ngspice signoff and the SKY130 kit are present"
+echo "install: make patch rsync ngspice signoff magic netgen klayout and the SKY130 kit are present"

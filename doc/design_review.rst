@@ -1,0 +1,167 @@
+botdelta design review table
+============================
+
+The findings of the design reviews of botdelta: R1 to R7 from the review of the plan, S1 and S2
+from the second review of the plan, C1 to C11 from the review of the first landing. Each row gives
+the failing case, its severity, the fix as built (or the reason for none) and the test or run that
+covers it. Status is that of the run named in the README's results table; rows still missed stand
+in signoff/pending with their best figures.
+
+Severity: high (a figure of the specification is wrong or unmet), medium (a figure is at risk at
+some corner or mode), low (a bench or a margin, no figure yet affected).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 30 22 14
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - Mode A peak-SNDR sweep at -6 to -2 dBFS: x1 carries the input (+-0.37 V a side), and the
+       first amplifier's gain droop is unshaped distortion
+     - high
+     - bd_int1's inverter devices at long L, header and footer dropping little; Mode B switches
+       off a whole finger group so current density holds; int1_step prints the s(x) table
+     - own row int1_window (gain_min_db >= 40 dB over +-0.37 V a side); the model's SNDR rows on
+       s(x) (not built)
+     - STATUS_R1
+   * - R2
+     - phi2 start at xin = +0.5 against y = -1: the summing node jumps 0.36 V and the pair slews
+       on the whole tail current
+     - high
+     - tail current for 8 uA (Mode A) and 0.8 uA (Mode B) at the weakest corner
+     - own row int1_settle (charge left unsettled, read after the following phi1, <= 0.1 %)
+     - STATUS_R2
+   * - R3
+     - the modulator at ss_cold: a level-shifting CMFB leaves int1's output CM near 0.66 V and
+       CS2 pumps int2 into a rail
+     - high
+     - each CMFB integrates its error (S1)
+     - own rows int1_vocm, int2_vocm (<= 30 mV in the running modulator)
+     - STATUS_R3
+   * - R4
+     - int1_start and int1_offset at ss_cold: closing the block on itself makes its CM loop
+       positive; settle figures measured against the run's own end pass a dead block
+     - high
+     - DM closed by E-sources; absolute targets (CM within 30 mV, DM within 1 mV of its end and
+       20 mV of zero; 9999 when missed); the modulator counts after a ramp and 64 cycles
+     - locked rows int1_startup, int2_startup, int1_offset, ones_density
+     - STATUS_R4
+   * - R5
+     - sf at 1.7 V, -40 C and fs at 1.9 V, 85 C: the skewed corners move the lvt PMOS by 0.15 V
+       against the NMOS
+     - high
+     - sf_cold and fs_hot among the five locked corners
+     - every transistor row at the five corners in CI
+     - guarded
+   * - R6
+     - int_loop and .noise at any corner: the operating point of an AC analysis is set by gmin
+       and leakage on floating nodes
+     - high
+     - clocked transient, vctl and CI voltages held, op checked within 5 mV, then the loop gain
+     - locked rows int1_pm, int2_pm (the benches fail on a moved operating point)
+     - STATUS_R6
+   * - R7
+     - ci1_cs1_ratio from the integrator's transfer reads 5 (1 + 1.2/A), 0.6 % at 46 dB
+     - high
+     - int1_ratio measures charges with sp and sn held at vcm, on the extracted block
+     - locked row ci1_cs1_ratio (int1_ratio.err_pct)
+     - STATUS_R7
+   * - S1
+     - refresh capacitors that dump onto a fixed reference only share charge: the CMFB cannot
+       integrate its error
+     - high
+     - the dump reference Y is the output of an auto-zeroed SC integrator of (vout,cm - vcm)
+     - int1_vocm, int2_vocm; int1_start, int2_start
+     - STATUS_S1
+   * - S2
+     - Mode B leaves a tenth of the input device on, so the offset sigma grows by sqrt(10)
+     - medium
+     - the finger group left on in Mode B keeps >= 10 um2 of gate area per input NMOS
+     - locked row int1_offset at mode 1 (30 samples)
+     - STATUS_S2
+   * - C1
+     - the modulator at sf_cold, Mode A: int1 draws 1.7 uA, the s(x) table records settling
+       error
+     - high
+     - PMOS sized for R2's floor at ss_cold and sf_cold with the header nearly on; header and
+       footer starve it at tt and the hot corners
+     - int1_gain, int2_gain, int1_settle at every corner
+     - STATUS_C1
+   * - C2
+     - the modulator at fs_hot, Mode B: int1's CMFB out of range, int2's vctl kicked 0.3 V a
+       cycle by leakage of the off mode switches
+     - high
+     - STATUS_C2_FIX
+     - int1_vocm, int2_vocm, int1_startup, int2_startup at ff_hot and fs_hot, Mode B
+     - STATUS_C2
+   * - C3
+     - any hot-corner bench: 243 of 255 MOS had no junction areas, so no junction capacitance
+       or leakage
+     - high
+     - AD, AS, PD and PS on every MOS of every cell (0.29 um of diffusion beyond the gate)
+     - every bench; a grep of cells/ for MOS lines without AD= finds none
+     - fixed
+   * - C4
+     - int1_step at fs_hot, Mode B: one inverter stage cannot hold its gain over +-0.37 V a side
+       when the NMOS leaves saturation below vcm - Vth,n
+     - medium
+     - none by sizing alone; attempts recorded in docs/design-notes.md; the model's SNDR on the
+       measured s(x) decides what the droop costs
+     - own row int1_window; sndr_a, sndr_b (not built)
+     - STATUS_C4
+   * - C5
+     - int1_start, int2_start, int1_offset, mod: references and vcm present while vdd is 0 V
+       forward-bias the n-wells and pre-charge the nodes
+     - high
+     - references, vcm, DAC levels and input follow the supply ramp; vlate = 1 brings vcm 5
+       cycles after the supply
+     - int1_startup, int2_startup; own rows int1_startup_late, int2_startup_late
+     - STATUS_C5
+   * - C6
+     - int1_start with inp and inn crossed: the symmetric DM stays 0, so a DM-unstable cell
+       passes
+     - high
+     - a 50 mV kick a side in cycles 16 to 20; 9999 when the kick moved the DM by less than
+       20 mV or the DM ends more than 20 mV from zero
+     - int1_startup, int2_startup
+     - STATUS_C6
+   * - C7
+     - int1_settle at tt, Mode A: read at phi2's end (1.67 %), not where int2 samples (0.23 %);
+       the CS2 stand-in reset to vcm
+     - medium
+     - the change is read at the end of the following phi1; a real bd_int2 loads each copy, its
+       CS2 taking the DAC level in phi2
+     - own row int1_settle
+     - STATUS_C7
+   * - C8
+     - cmp with a comparator that toggles every clock: every small decision reverses the last
+     - medium
+     - same-sign pairs (a 1 mV input after 0.54 V of the same sign); q checked again 2 ns before
+       the next evaluation
+     - own row cmp_resolution
+     - STATUS_C8
+   * - C9
+     - a weak p2b driver 3.5 ns late at ff_hot shorts sp to vcm while clk_gap reads 3.33 ns
+     - medium
+     - gap from the last line of the closing phase to the first line of the opening phase, over
+       p, pb, pd, pdb; delays on both complements
+     - own rows clk_gap, clk_bp_delay_min, clk_bp_delay_max
+     - STATUS_C9
+   * - C10
+     - mod at every corner: 819 of 5100 decisions went against the sign of x2
+     - high
+     - STATUS_C10_FIX
+     - own row mod_decisions (wrong_decisions = 0 at every corner, both modes, both inputs)
+     - STATUS_C10
+   * - C11
+     - every change of bs: the NAND SR latch passes through q = qb = 1, every PMOS of the DAC
+       muxes is on and vrefp shorts to vrefn
+     - medium
+     - STATUS_C11_FIX
+     - STATUS_C11_COV
+     - STATUS_C11
