@@ -83,7 +83,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - medium
      - the finger group left on in Mode B keeps >= 10 um2 of gate area per input NMOS
      - locked row int1_offset at mode 1 (30 samples)
-     - STATUS_S2
+     - guarded (int1_offset on the extracted block)
    * - C1
      - the modulator at sf_cold, Mode A: int1 draws 1.7 uA, the s(x) table records settling
        error
@@ -96,7 +96,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the modulator at fs_hot, Mode B: int1's CMFB out of range, int2's vctl kicked 0.3 V a
        cycle by leakage of the off mode switches
      - high
-     - STATUS_C2_FIX
+     - mode switches off vctl in both integrators: group 2 is cut by switches in series with its header and footer; bd_int1's CMFB inverter made regular-Vt so its trip point follows vctl
      - int1_vocm, int2_vocm, int1_startup, int2_startup at ff_hot and fs_hot, Mode B
      - STATUS_C2
    * - C3
@@ -129,7 +129,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - a 50 mV kick a side in cycles 16 to 20; 9999 when the kick moved the DM by less than
        20 mV or the DM ends more than 20 mV from zero
      - int1_startup, int2_startup
-     - STATUS_C6
+     - guarded: inp and inn crossed in a copy of bd_int1 gives 9999
    * - C7
      - int1_settle at tt, Mode A: read at phi2's end (1.67 %), not where int2 samples (0.23 %);
        the CS2 stand-in reset to vcm
@@ -144,24 +144,24 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - same-sign pairs (a 1 mV input after 0.54 V of the same sign); q checked again 2 ns before
        the next evaluation
      - own row cmp_resolution
-     - STATUS_C8
+     - guarded (by the stimulus; a toggling comparator was not simulated)
    * - C9
      - a weak p2b driver 3.5 ns late at ff_hot shorts sp to vcm while clk_gap reads 3.33 ns
      - medium
      - gap from the last line of the closing phase to the first line of the opening phase, over
        p, pb, pd, pdb; delays on both complements
      - own rows clk_gap, clk_bp_delay_min, clk_bp_delay_max
-     - STATUS_C9
+     - guarded: a p2b driver cut to W 0.42, L 1.5 gives gap_min_ns -2.63 at ff_hot
    * - C10
      - mod at every corner: 819 of 5100 decisions went against the sign of x2
      - high
-     - STATUS_C10_FIX
+     - mod runs at reltol 1e-4 (3e-4 still let 3 of 256 decisions go against x2 at sf_cold) and counts wrong decisions
      - own row mod_decisions (wrong_decisions = 0 at every corner, both modes, both inputs)
      - STATUS_C10
    * - C11
      - every change of bs: the NAND SR latch passes through q = qb = 1, every PMOS of the DAC
        muxes is on and vrefp shorts to vrefn
      - medium
-     - STATUS_C11_FIX
-     - STATUS_C11_COV
+     - a PMOS alone on vrefp and an NMOS alone on vrefn with one gate: q = qb = 1 turns on vrefp's devices only
+     - own row dac_short (dac.short_ua <= 1 uA, y and yb tied and swept); dac_settle
      - STATUS_C11

@@ -30,10 +30,10 @@ are later parts (signoff/pending).
 
 | block | file | what it is |
 |---|---|---|
-| bd_int1 | cells/bd_int1.spice | first integrator: CS1 1 pF, CI1 5 pF (0.5 pF MIM units), lvt inverters at L = 8 and 12 um, two finger groups (Mode B keeps one), integrating SC-CMFB with an auto-zeroed reference integrator |
-| bd_int2 | cells/bd_int2.spice | second integrator: CS2 0.2 pF, CI2 0.5 pF (0.1 pF units), same topology |
+| bd_int1 | cells/bd_int1.spice, layout/bd_int1.tcl | first integrator: CS1 1 pF, CI1 5 pF (0.5 pF MIM units in a common-centroid array with dummies), inverters whose regular-Vt NMOS set the current and whose lvt PMOS carry sf_cold's, two finger groups (Mode B keeps one, the other cut in its supply path), integrating SC-CMFB with an auto-zeroed reference integrator; drawn in Magic Tcl and simulated extracted |
+| bd_int2 | cells/bd_int2.spice | second integrator: CS2 0.2 pF, CI2 0.5 pF (0.1 pF units), same topology, lvt header and footer at long L |
 | bd_cmp | cells/bd_cmp.spice | StrongARM latch and NAND SR latch; bs = 1 when x2p > x2n |
-| bd_dac | cells/bd_dac.spice | one-bit reference DAC: TG muxes d1p = bs ? vrefp : vrefn, d1n the other; d2p/d2n the same |
+| bd_dac | cells/bd_dac.spice | one-bit reference DAC: d1p = bs ? vrefp : vrefn, d1n the other, d2p/d2n the same; a PMOS alone on vrefp and an NMOS alone on vrefn, so the muxes break before they make |
 | bd_clkgen | cells/bd_clkgen.spice | cross-coupled NOR non-overlap generator with delayed bottom-plate phases |
 | bd_mod | top/bd_mod.spice | the modulator: the five blocks and estimated wire loads |
 
@@ -91,7 +91,7 @@ guards each: docs/review.md.
 
 ```
 make run     # the main job: the modulator at typical, both modes, xin = -0.5 and +0.5
-make test    # every configuration in signoff/ through `signoff run`, whole; then signoff/pending
+make test    # the layout, then every configuration in signoff/ through `signoff run`, whole; then signoff/pending
 ```
 
 `make run` prints ones_err, power_uw and the output common modes of both integrators
@@ -109,8 +109,9 @@ spec/values.csv equals that of the run the results table was made from.
   every row of the specification at the corners the locked limits give. Its last line is the
   verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that all that failed is on the
   pending list, signoff/pending.
-- ngspice (45), the SKY130 kit under PDK_ROOT (sky130A, sky130_fd_pr models), GNU make; `patch`
-  and `rsync` from Debian (tools/install.sh installs them where missing).
+- ngspice (45), Magic, Netgen, KLayout (its Python module for the layout plot), the SKY130 kit
+  under PDK_ROOT (sky130A, sky130_fd_pr models), GNU make; `patch` and `rsync` from Debian
+  (tools/install.sh installs them where missing and checks for the rest).
 
 ## Layout of the project
 
@@ -119,7 +120,9 @@ spec/values.csv equals that of the run the results table was made from.
 | cells/ | one block a file, hand-written SPICE with the reason for each size |
 | top/ | bd_mod, the modulator |
 | benches/ | plain ngspice decks, one a bench; each prints its figures as `name = value` |
-| signoff/ | botdelta.toml (benches, cells, own rows, faults), the locked botdelta.limits.toml (copied from the lock, never edited here), pending |
-| tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs) |
-| docs/ | design-notes.md (design failures, cause and fix), review.md (the design review's findings and what guards each) |
+| layout/ | bd_int1.tcl (Magic, writes build/layout/bd_int1.gds; `make layout`), plot_bd_int1.py (docs/bd_int1_layout.png; `make plots`) |
+| signoff/ | botdelta.toml (benches, cells, own rows, faults), bd_int1.toml (the drawn first integrator: DRC, LVS, extraction, its fault), the locked botdelta.limits.toml (copied from the lock, never edited here), pending |
+| tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs): a clock slip in bd_clkgen, a missing via in bd_int1's layout |
+| docs/ | design-notes.md (design failures, cause and fix, attempts), benches.md (each bench's method), bd_int1_layout.png |
+| doc/ | design_review.rst (the design reviews' findings, their fixes and what covers each) |
 | tools/ | install.sh (make install), results_table.py (writes the results table above from a run) |

@@ -53,12 +53,67 @@ numbered here (three recorded attempts before a row may be called out of reach).
 6. **R3: output CM at fs_hot, Mode B.** int1's output CM sits 53 mV above vcm in the loop bench
    (inputs at vcm; int1_loop's vocm_v 0.953 V) and up to 54.7 mV off in the modulator (mod at
    fs_hot, Mode B), against 30 mV (both run 48ff9a3).
-   Open, with int2's leakage below as the first suspect.
+   Closed by item 9 below (int2's leakage was ruled out).
 7. **R6: the 1 GOhm CI hold carries the summing node's leakage.** At ff_hot and fs_hot about
    3.85 pA flows through the hold, so outp sits 3.8 mV off the transient's value (int1_loop's
    dvop_mv 3.80 and 3.73, against the 5 mV check; run 48ff9a3; the 3.85 pA from a diagnostic
    op on 11b1aa9). It passes; mismatch or extracted junctions may
    push it over. Noted for the layout step.
+
+8. **C1: the current is now set by the NMOS.** Items 4 and 5 are answered by a new bias: the
+   inverter NMOS are regular-Vt and set the current at Vgs = vcm, which moves only about 1.5 times
+   over the corners; the lvt PMOS (bulk at vdd) is sized to carry sf_cold's current with the header
+   nearly on (group 1 PMOS 15.4/4, NMOS 1/16.8; group 2 five PMOS fingers of 19.8/4 a side, NMOS
+   3/8); the header is regular-Vt and the footer lvt, both on vctl. Mode A header current at a DC
+   operating point is 10.7 to 13.7 uA over the five corners, Mode B 1.31 to 1.78 uA (a diagnostic DC
+   deck, not kept). A regular-Vt header alone could not hold the CM at sf_cold (vocm 642 / 387 mV in
+   int1_step): the lvt footer on vctl gives the authority upward.
+9. **C2 in bd_int1.** The six vctl mode switches are removed; group 2 is cut by XM2H and XM2F in
+   series with its header and footer. The CMFB's auto-zeroed inverter is regular-Vt, so its trip
+   point follows the vctl that the header needs (at fs_hot it had tripped at 0.87 V against a needed
+   1.26 V, leaving the CM 66 mV off in Mode B). Item 6 is closed: int1_vocm is at most 11.3 mV.
+10. **No ss model for nfet_01v8 at W 0.42, L 20.** Its drain current came out empty and int1_settle
+   failed its operating point at ss_cold. Fix: L = 16.8 um.
+11. **C4, int1_window (attempts).** 1: regular-Vt NMOS, PMOS L = 4: fs_hot 11.0 / 4.5 dB, ff_hot
+   18.8 / 11.4 dB (Mode A / B). 2: group 1 scaled by 1.4: fs_hot 10.8 / 10.9, ff_hot 18.8 / 21.0.
+   3 (committed): fs_hot 11.0 / 11.0, ff_hot 20.2 / 21.1; 42 dB and more at tt and the cold
+   corners. Cause: at Vsg = 0.78 V the lvt PMOS passes about 20 times more current at fs_hot than
+   at sf_cold, so the header drops about 0.6 V there and the PMOS leaves saturation above about
+   1.2 V of output. No sizing fixes it; a level-shifted PMOS gate would be a topology change.
+12. **R2, int1_settle (attempts).** 1: 0.12 / 0.10 % at tt, 0.23 % at ss_cold and 0.27 % at fs_hot,
+   Mode A. 2: a 2 pF reservoir on h1 and f1 changed nothing (fs_hot Mode B 0.53 to 0.55 %), so the
+   error is linear settling, not slewing; reverted. 3 (committed): tt 0.093 / 0.004, ss_cold
+   0.214 / 0.012, sf_cold 0.074 / 0.004, ff_hot 0.078 / 0.014, fs_hot 0.218 / 0.096 %. Causes:
+   low gm with the group 2 gate load on sp at fs_hot, and the CM still settling at ss_cold.
+
+Figures of items 8 to 12: `signoff sim signoff/botdelta.toml BENCH --schematic --corner C` on the
+cell committed in 573a0e1 (then with its wire loads) and the benches of 960dff9. int1_gain 45.7 to
+49.1 dB, int1_pm 83.7 to 91.3 deg, int1_startup 40 to 42 cycles (late vcm 41 to 52), int1_offset
+sigma 0.50 / 1.32 mV (30 samples at tt), power at tt 34.7 / 4.40 uW (Mode A / B). The crossings
+(int1_step): ss_cold and sf_cold at 1.9 V 48.6 to 49.2 dB; ff_hot and fs_hot at 1.7 V 44.9 to
+46.5 dB with the window at 6.8 to 14.4 dB; tt with res and cap high and low 48.3 to 48.6 dB.
+
+## bd_int1 layout
+
+1. **Zero-width fingers.** Integer division in the finger split drew W = 0 devices (363 DRC
+   errors). Fix: floating-point division.
+2. **MIM to unrelated metal3 under 1.34 um (capm.11).** Fix: 1.4 um between units and 1.2 um to the
+   via pads.
+3. **Diffusion more than 15 um from a tap (latch-up rules).** Fix: a row-high tap every 10 um.
+4. **Metal3 minimum area.** Fix: trunks at least 0.8 um long, 0.5 um pads.
+5. **sp to sn coupling of 94.5 fF** from side-by-side tracks. Fix: supply tracks between; 1.6 fF.
+6. **Split nets in LVS** (h2, f2, o2p, o2n) spanning tiers without trunks. Fix: trunks, and a check
+   in the script that stops where a net lacks one.
+7. **Half-width fingers simulated differently** (other model bins). Fix: fingers equal to the
+   netlist's instances.
+8. **CMFB coupling moved the output CM by 31 mV at tt.** Fix: every CMFB net between supply tracks,
+   the switch and CMFB tier under the capacitors; 4.3 mV.
+9. **ci1_cs1_ratio (attempts).** Adjacent trunks 1.83 %; shielded, mirrored order 0.49 %; fingers
+   equal to instances and CMFB shields 0.60 % at tt (0.26 % of it on the schematic, from the
+   amplifier's drain-gate capacitance). Open in signoff/pending.
+
+Layout figures: `signoff run signoff/bd_int1.toml` on copies of the project with the cell of
+573a0e1 (DRC, LVS and the fault pass; 74,649 um2; 4,132 fF of wiring).
 
 ## bd_int2
 
