@@ -85,7 +85,7 @@ samples, schematic). The integrators miss gain, start-up, window, settling and o
 at corners other than tt: the corner step comes next. The planted fault clk_feedback_min_length
 (tests/faults/) is caught by clk_gap (0.85 ns at ff_hot against 2 ns). Open rows, with their causes
 and best figures: signoff/pending and docs/design-notes.md; the design review's findings and what
-guards each: docs/review.md.
+guards each: doc/design_review.rst.
 
 ## Two commands for a fresh machine
 
