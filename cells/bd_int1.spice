@@ -127,8 +127,8 @@ XAZN    g     p2    y     vss   sky130_fd_pr__nfet_01v8      W=0.42 L=1    AD=0.
 XAZP    g     p2b   y     vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=1    AD=0.2436 AS=0.2436 PD=2.26 PS=2.26
 XAP1    y     g     vdd   vdd   sky130_fd_pr__pfet_01v8      W=2 L=0.5     AD=0.58 AS=0.58 PD=4.58 PS=4.58              $ regular Vt: trips within 0.15 V of the vctl the header needs
 XAN1    y     g     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=16.8 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42          $ weak NMOS, so the trip follows the PMOS; W = 0.42 has no ss model at L = 20
-XAP2    y     g     ha    ha    sky130_fd_pr__pfet_01v8      W=8 L=0.5     AD=2.32 AS=2.32 PD=16.58 PS=16.58            $ finger 2 (Mode A only): 4x finger 1, so Y settles in 190 ns
-XAN2    y     g     fa    vss   sky130_fd_pr__nfet_01v8      W=0.42 L=4.2  AD=0.1218 AS=0.1218 PD=1.42 PS=1.42          $ 4x XAN1's W/L
+XAP2    y     g     ha    ha    sky130_fd_pr__pfet_01v8      W=8 L=0.5     AD=2.32 AS=2.32 PD=16.58 PS=16.58            $ finger 2 (Mode A only): 4x finger 1's PMOS
+XAN2    y     g     fa    vss   sky130_fd_pr__nfet_01v8      W=1 L=2       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ W/L 0.5: Y settles within phi1 at ss_cold with the layout's 90 fF on g; more lowers the trip below the hot corners' vctl
 XASP    ha    mode  vdd   vdd   sky130_fd_pr__pfet_01v8      W=1 L=0.15    AD=0.29 AS=0.29 PD=2.58 PS=2.58
 XASN    fa    modeb vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42          $ finger 2 ground switch, off in Mode B; carries about 1 uA, minimum size
 .ends bd_int1

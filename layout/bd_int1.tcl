@@ -22,7 +22,7 @@ set mi_p {0.84 0.15}
 set ap1 [list $pr {2 0.5}]     ;# CMFB aux inverter finger 1 (model, W L)
 set an1 [list $nr {0.42 16.8}]
 set ap2 [list $pr {8 0.5}]     ;# finger 2
-set an2 [list $nr {0.42 4.2}]
+set an2 [list $nr {1 2}]
 set asp {1 0.15}       ;# finger 2 supply switches
 set asn {0.42 0.15}
 

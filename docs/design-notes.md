@@ -85,6 +85,25 @@ numbered here (three recorded attempts before a row may be called out of reach).
    error is linear settling, not slewing; reverted. 3 (committed): tt 0.093 / 0.004, ss_cold
    0.214 / 0.012, sf_cold 0.074 / 0.004, ff_hot 0.078 / 0.014, fs_hot 0.218 / 0.096 %. Causes:
    low gm with the group 2 gate load on sp at fs_hot, and the CM still settling at ss_cold.
+13. **R3 on the extracted block: output CM 35 to 40 mV below vcm at ss_cold, Mode A.** The clean-clone
+   CI runs at 573a0e1 and 52eee11 printed int1_startup and int1_startup_late 9999 there, int1_vocm
+   34.0 mV, and int1_settle no value (its start sample 39.8 mV off). Cause, from a diagnostic copy
+   of the int1_start deck at ss_cold Mode A: the CMFB reference integrator (the auto-zeroed
+   inverter behind Y) did not settle within phi1. The layout adds 93 fF of wiring on g, 62 fF on
+   y and 43 fF on cfl; at ss_cold the inverter carries 0.17 uA (its NMOS W 0.42, L 4.2 in
+   subthreshold at the trip point), y still moved 0.5 mV in the last 10 ns of phi1, and the charge
+   left on g is lost when phi2 shorts g to y, so the loop needs an offset to step Y. Setting the
+   wiring on g, y and cfl to zero in the copy gave 12 mV; the schematic gives 2.2 mV. Fix (one
+   attempt, committed): finger 2's NMOS XAN2 at W 1, L 2 (W/L 0.5, twelve times the old),
+   so Y settles in phi1. The sweep on copies of the extracted netlist (ss_cold / tt / ff_hot /
+   fs_hot / sf_cold, Mode A, vocm_mv of int1_start): W 0.42 L 4.2 36.9 / 3.7 / 11.3 / 12.0 / 23.8;
+   W 2 L 1 3.2 / 12.0 / 28.8 / 28.4 / 7.1; W 1 L 2 9.5 / 7.9 / 19.4 / 20.1 / 10.9. A stronger NMOS
+   lowers the trip point, and the hot corners need vctl 0.3 V above it (1.17 V at ff_hot against a
+   trip of 0.87 V), which the loop pays for in CM error; an lvt PMOS in the inverter gave 37 to
+   97 mV everywhere (not kept); Cx and Cf doubled took W 1 L 2 to 9.1 / 5.9 / 14.4 / 15.0 / 8.2
+   (not kept: area, and the rows are met without it). With the cell re-drawn and extracted,
+   `signoff sim signoff/botdelta.toml int1_start --corner C` (C each of the five) gives 40 to 51
+   cycles and 4.3 to 20.0 mV, both modes, vlate 0 and 1.
 
 Figures of items 8 to 12: `signoff sim signoff/botdelta.toml BENCH --schematic --corner C` on the
 cell committed in 573a0e1 (then with its wire loads) and the benches of 960dff9. int1_gain 45.7 to
