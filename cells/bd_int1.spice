@@ -130,5 +130,5 @@ XAN1    y     g     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=16.8 AD=0.
 XAP2    y     g     ha    ha    sky130_fd_pr__pfet_01v8      W=8 L=0.5     AD=2.32 AS=2.32 PD=16.58 PS=16.58            $ finger 2 (Mode A only): 4x finger 1's PMOS
 XAN2    y     g     fa    vss   sky130_fd_pr__nfet_01v8      W=1 L=2       AD=0.29 AS=0.29 PD=2.58 PS=2.58              $ W/L 0.5: Y settles within phi1 at ss_cold with the layout's 90 fF on g; more lowers the trip below the hot corners' vctl
 XASP    ha    mode  vdd   vdd   sky130_fd_pr__pfet_01v8      W=1 L=0.15    AD=0.29 AS=0.29 PD=2.58 PS=2.58
-XASN    fa    modeb vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42          $ finger 2 ground switch, off in Mode B; carries about 1 uA, minimum size
+XASN    fa    modeb vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42          $ finger 2 ground switch, off in Mode B; drops 7 mV at tt (2.9 uA), 18 mV at ff_hot
 .ends bd_int1

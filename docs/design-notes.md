@@ -102,8 +102,11 @@ numbered here (three recorded attempts before a row may be called out of reach).
    trip of 0.87 V), which the loop pays for in CM error; an lvt PMOS in the inverter gave 37 to
    97 mV everywhere (not kept); Cx and Cf doubled took W 1 L 2 to 9.1 / 5.9 / 14.4 / 15.0 / 8.2
    (not kept: area, and the rows are met without it). With the cell re-drawn and extracted,
-   `signoff sim signoff/botdelta.toml int1_start --corner C` (C each of the five) gives 40 to 51
-   cycles and 4.3 to 20.0 mV, both modes, vlate 0 and 1.
+   `signoff sim signoff/botdelta.toml int1_start --corner C` (C each of the five, cell of 21bdc98)
+   gives 40 to 51 cycles and 4.3 to 20.0 mV, both modes, vlate 0 and 1. The clean-clone CI run at
+   21bdc98: int1_startup 40 cycles and int1_startup_late 40 to 51 at every corner, int1_vocm 20.7
+   mV at worst (fs_hot Mode A), int1_settle a value at every corner again (0.43 % at ss_cold Mode A,
+   still open under R2); power_a rose from 36.2 to 39.8 uW at tt (the inverter's own current).
 
 Figures of items 8 to 12: `signoff sim signoff/botdelta.toml BENCH --schematic --corner C` on the
 cell committed in 573a0e1 (then with its wire loads) and the benches of 960dff9. int1_gain 45.7 to
