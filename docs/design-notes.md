@@ -251,3 +251,29 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
 9. **A deck parameter named ln** clashes with ngspice's logarithm and stopped a dac run with
    "Undefined parameter swx_nrds". Parameters now have longer names.
 
+
+## Crossings
+
+Each block's shortest bench once outside the five locked corners (supply against temperature, and
+tt with the kit's resistors and capacitors both high or both low), outside CI:
+`signoff sim CONFIG BENCH --corner C [--at vdd=V]` from the project root on the cells of 21bdc98,
+CONFIG a copy of signoff/botdelta.toml (not committed) with two more corners, tt_hh and tt_ll (tt,
+1.8 V, 27 C, res and cap high / low). Worst value over both modes; bd_int1 extracted, the other
+blocks from their netlists.
+
+| bench: figure (limit) | ss 1.9 V -40 C | sf 1.9 V -40 C | ff 1.7 V 85 C | fs 1.7 V 85 C | tt_hh | tt_ll |
+|---|---|---|---|---|---|---|
+| int1_step: int1_gain (>= 40 dB) | 48.5 | 48.9 | 45.7 | 44.1 | 48.0 | 48.3 |
+| int1_step: int1_window (>= 40 dB) | 47.8 | 48.1 | 13.9 | 5.9 | 42.2 | 42.2 |
+| int2_step: int2_gain (>= 40 dB) | 45.5 | 45.5 | 43.2 | 42.0 | 45.3 | 45.3 |
+| cmp: cmp_resolution (0 errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+| clk: clk_gap (>= 2 ns) | 3.08 | 2.94 | 3.63 | 3.98 | 3.52 | 3.52 |
+| clk: clk_bp_delay (0.5 to 1 ns) | 0.70 to 0.77 | 0.65 to 0.70 | 0.63 to 0.68 | 0.76 to 0.77 | 0.65 to 0.70 | 0.65 to 0.70 |
+| dac: dac_short (<= 1 uA) | 3.1e-6 | 2.6e-5 | 0.27 | 0.096 | 0.0052 | 0.0052 |
+| dac: dac_settle (<= 64 ns) | 40.0 | 45.3 | 21.1 | 21.7 | 26.1 | 26.1 |
+
+Every block works at the crossings. The one miss is int1_window at the hot corners with 1.7 V
+(13.9 dB at ff, 5.9 dB at fs), the same cause as its open row at ff_hot and fs_hot (bd_int1 item
+11), 3.6 to 4.8 dB lower than at 1.9 V; it is listed under that row, not made an own row. At ss and
+sf with 1.9 V, signoff judged dac_short "not measured" (3.1e-6 and 2.6e-5 uA, which it reads as a
+unit slip); the deck prints microamperes, and both devices are off at -40 C.
