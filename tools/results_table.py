@@ -66,7 +66,8 @@ def main():
     out = [BEGIN, "",
            f"From `signoff run signoff/botdelta.toml` at commit {commit} "
            f"(spec/values.csv and report.json of that run): bd_int1 extracted from its drawn layout "
-           f"(wiring capacitance) in every bench, the other blocks from their SPICE netlists. Each cell is the worst value at that corner over both modes (and both inputs "
+           f"(wiring capacitance) in every bench, the other blocks from their SPICE netlists. "
+           f"Each cell is the worst value at that corner over both modes (and both inputs "
            f"where the row has them); a blank cell is a corner the row does not run at, and 'none' "
            f"a corner where no run gave a value.", "",
            "| row | limit | unit | " + " | ".join(CORNERS) + " | status |",

@@ -88,14 +88,17 @@ numbered here (three recorded attempts before a row may be called out of reach).
 13. **R3 on the extracted block: output CM 35 to 40 mV below vcm at ss_cold, Mode A.** The clean-clone
    CI runs at 573a0e1 and 52eee11 printed int1_startup and int1_startup_late 9999 there, int1_vocm
    34.0 mV, and int1_settle no value (its start sample 39.8 mV off). Cause, from a diagnostic copy
-   of the int1_start deck at ss_cold Mode A: the CMFB reference integrator (the auto-zeroed
+   of the int1_start deck at ss_cold Mode A on the layout of 52eee11 (and a DC deck of the
+   inverter alone for its current): the CMFB reference integrator (the auto-zeroed
    inverter behind Y) did not settle within phi1. The layout adds 93 fF of wiring on g, 62 fF on
    y and 43 fF on cfl; at ss_cold the inverter carries 0.17 uA (its NMOS W 0.42, L 4.2 in
    subthreshold at the trip point), y still moved 0.5 mV in the last 10 ns of phi1, and the charge
    left on g is lost when phi2 shorts g to y, so the loop needs an offset to step Y. Setting the
    wiring on g, y and cfl to zero in the copy gave 12 mV; the schematic gives 2.2 mV. Fix (one
-   attempt, committed): finger 2's NMOS XAN2 at W 1, L 2 (W/L 0.5, twelve times the old),
-   so Y settles in phi1. The sweep on copies of the extracted netlist (ss_cold / tt / ff_hot /
+   attempt, committed): finger 2's NMOS XAN2 at W 1, L 2 (W/L 0.5, five times the old),
+   so Y settles in phi1. The sweep, on copies of the int1_start deck with an extracted netlist of
+   the layout drawn with XAN2 at W 2, L 1 (an intermediate, not committed) and XAN2's W and L
+   edited in the copy (copies not kept; ss_cold / tt / ff_hot /
    fs_hot / sf_cold, Mode A, vocm_mv of int1_start): W 0.42 L 4.2 36.9 / 3.7 / 11.3 / 12.0 / 23.8;
    W 2 L 1 3.2 / 12.0 / 28.8 / 28.4 / 7.1; W 1 L 2 9.5 / 7.9 / 19.4 / 20.1 / 10.9. A stronger NMOS
    lowers the trip point, and the hot corners need vctl 0.3 V above it (1.17 V at ff_hot against a
@@ -276,4 +279,4 @@ Every block works at the crossings. The one miss is int1_window at the hot corne
 (13.9 dB at ff, 5.9 dB at fs), the same cause as its open row at ff_hot and fs_hot (bd_int1 item
 11), 3.6 to 4.8 dB lower than at 1.9 V; it is listed under that row, not made an own row. At ss and
 sf with 1.9 V, signoff judged dac_short "not measured" (3.1e-6 and 2.6e-5 uA, which it reads as a
-unit slip); the deck prints microamperes, and both devices are off at -40 C.
+unit slip); the deck prints microamperes, and these are leakage currents of picoamperes.
