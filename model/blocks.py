@@ -1,0 +1,167 @@
+"""Block runs that give the model its parameters, at the corner signoff names.
+
+Each run is a deck of benches/ or model/decks/ with signoff's corner header and cell netlist
+($SIGNOFF_HEADER, $SIGNOFF_NETLIST) included after its own lines, so the corner's parameters
+override the deck's defaults as they do in signoff's own runs.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .integrator import FULL_SCALE, Integrator
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SX_ROW = re.compile(rf"^sx ({NUMBER}) ({NUMBER}) ({NUMBER})$")
+BOLTZMANN = 1.380649e-23
+TIMEOUT_S = 1800
+
+
+class BlockRunError(RuntimeError):
+    pass
+
+
+def corner():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP", "SIGNOFF_MODE")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockRunError("not run by signoff: " + " ".join(missing) + " unset")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+        "temp_c": float(os.environ["SIGNOFF_TEMP"]),
+        "mode": int(float(os.environ["SIGNOFF_MODE"])),
+        "name": os.environ.get("SIGNOFF_CORNER", "corner"),
+    }
+
+
+def run_deck(deck, name, where, extra_lines=(), cut_at=None):
+    """Run a deck on the corner's cells; its printed figures and its whole output."""
+    lines = (ROOT / deck).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    if cut_at is not None:
+        marks = [k for k, line in enumerate(body) if line.startswith(cut_at)]
+        if len(marks) != 1:
+            raise BlockRunError(f"{deck}: no single line starting '{cut_at}'")
+        body = body[:marks[0]]
+    folder = where["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    text = [lines[0], *body, *extra_lines,
+            f".include {where['netlist']}", f".include {where['header']}", ".end", ""]
+    (folder / "run.sp").write_text("\n".join(text))
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                              text=True, timeout=TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BlockRunError(f"{name}: ngspice did not finish ({error})") from error
+    output = done.stdout + done.stderr
+    (folder / "run.log").write_text(output)
+    errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else f"exit {done.returncode}"
+        raise BlockRunError(f"{name}: the simulation failed ({first}); see {folder}/run.log")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures, output
+
+
+def need(figures, names, run):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BlockRunError(f"{run}: printed no {' '.join(missing)}")
+    return [figures[name] for name in names]
+
+
+def sx_table(output, run):
+    """The step bench's 'sx vout vsum vcm' rows, a side in volts, as x and s in full scale."""
+    rows = [line.strip() for line in output.splitlines() if line.startswith("sx")]
+    values = []
+    for row in rows:
+        match = SX_ROW.match(row)
+        if not match:
+            raise BlockRunError(f"{run}: s(x) row not read: '{row}'")
+        values.append([float(match.group(1)), float(match.group(2))])
+    if len(values) < 20:
+        raise BlockRunError(f"{run}: {len(values)} s(x) rows, fewer than 20")
+    table = np.array(values)
+    table = table[np.argsort(table[:, 0])]
+    # a side to differential: x = 2 vout / 0.8 V
+    return 2.0 * table[:, 0] / FULL_SCALE, 2.0 * table[:, 1] / FULL_SCALE
+
+
+def capacitor_ratio(deck, name, where):
+    figures, _ = run_deck(deck, name, where)
+    ratio_p, ratio_n, ci_pf, cs_pf = need(figures, ["ratio_p", "ratio_n", "ci_pf", "cs_pf"], name)
+    return 0.5 * (1.0 / ratio_p + 1.0 / ratio_n), cs_pf * 1e-12, ci_pf * 1e-12
+
+
+def integrator(step_deck, ratio_deck, name, where):
+    """An integrator from its step bench's s(x) table and its charge-measured CS/CI."""
+    c, cs, ci = capacitor_ratio(ratio_deck, f"{name}_ratio", where)
+    figures, output = run_deck(step_deck, f"{name}_step", where)
+    need(figures, ["gain_db"], f"{name}_step")
+    x, s = sx_table(output, f"{name}_step")
+    return Integrator(c, x, s), {"c": c, "cs_f": cs, "ci_f": ci, "gain_db": figures["gain_db"],
+                                 "offset_fs": float(np.interp(0.0, x, s)), "x": x, "s": s}
+
+
+def first_amplifier_noise(where):
+    """Summing-node noise density of bd_int1 in the held phi2 (int1_loop's operating point).
+
+    ngspice has no periodic noise analysis: this .noise about the held point is an estimate of
+    what phi2's end samples. Below the loop's crossover the summing node carries the amplifier's
+    input-referred noise; above it the loop rolls the density off, which bounds the sampled white
+    variance. The holds of the bench are made noiseless. Fitted as white + flicker/f over 100 Hz
+    to 100 kHz.
+    """
+    noise_lines = [
+        "save all",
+        "alter @rcip[noisy] = 0",
+        "alter @rcin[noisy] = 0",
+        "alter @rctlh[noisy] = 0",
+        "alter @vdp[acmag] = 1",
+        "noise v(sp,sn) vdp dec 20 10 1g",
+        "setplot noise1",
+        "wrdata density.txt onoise_spectrum",
+        ".endc",
+    ]
+    run_deck("benches/int1_loop.sp", "int1_noise", where, extra_lines=noise_lines,
+             cut_at="* --- 4:")
+    density_file = where["folder"] / "int1_noise" / "density.txt"
+    if not density_file.is_file():
+        raise BlockRunError("int1_noise: no density.txt written")
+    data = np.loadtxt(density_file)
+    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
+        raise BlockRunError("int1_noise: density.txt has too few rows")
+    frequency, density = data[:, 0], data[:, 1] ** 2
+    if not (np.all(np.isfinite(density)) and np.all(density > 0)):
+        raise BlockRunError("int1_noise: a noise density is not a positive number")
+    fit = (frequency >= 100.0) & (frequency <= 1e5)
+    design = np.column_stack([np.ones(fit.sum()), 1.0 / frequency[fit]])
+    weights = 1.0 / density[fit]
+    solution, *_ = np.linalg.lstsq(design * weights[:, None], density[fit] * weights, rcond=None)
+    white, flicker = solution
+    if white <= 0 or flicker < 0:
+        raise BlockRunError(f"int1_noise: the fit white {white:.3g}, flicker {flicker:.3g} is not a density")
+    # the whole white part folds into the samples; flicker stays at low frequency
+    excess = np.clip(density - flicker / frequency, 0.0, None)
+    sampled_white = np.trapezoid(excess, frequency)
+    return {"white_v2_hz": white, "flicker_v2": flicker, "sampled_white_v2": sampled_white,
+            "frequency": frequency, "density": density}
+
+
+def ktc_variance(cs, temp_c):
+    """kT/C of one integrator's input, 4kT/CS a sample, differential."""
+    return 4.0 * BOLTZMANN * (temp_c + 273.15) / cs

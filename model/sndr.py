@@ -1,0 +1,125 @@
+"""Peak SNDR of the channel at one corner and mode, on that corner's block runs."""
+import json
+import os
+import sys
+
+import numpy as np
+
+from . import blocks, spectrum
+from .integrator import FULL_SCALE, Integrator
+from .loop import modulate
+
+MODES = {
+    0: {"fs_hz": 2.56e6, "osr": 128, "signal_bin": 53},
+    1: {"fs_hz": 256e3, "osr": 256, "signal_bin": 29},
+}
+LEVELS_DBFS = (-40, -30, -20, -15, -12, -10, -8, -6, -4.5, -3, -2)
+POINTS = 2 ** 16
+SETTLE = 1024
+
+
+def flicker_sequence(flicker_v2, fs_hz, count, rng):
+    """A sampled sequence whose one-sided density is flicker/f from fs/count up."""
+    bins = np.arange(count // 2 + 1)
+    frequency = bins * fs_hz / count
+    density = np.zeros_like(frequency)
+    density[1:] = flicker_v2 / frequency[1:]
+    # E|X_k|^2 = count fs S(f)/2 for a one-sided density S
+    scale = np.sqrt(count * fs_hz * density / 2.0)
+    spectrum_k = scale * (rng.standard_normal(len(bins)) + 1j * rng.standard_normal(len(bins))) / np.sqrt(2.0)
+    spectrum_k[0] = 0.0
+    return np.fft.irfft(spectrum_k, n=count)
+
+
+def input_noise(parameters, fs_hz, count, rng):
+    """e1 and e2 in full-scale units: kT/C of each input, and the first amplifier's noise."""
+    ktc1 = blocks.ktc_variance(parameters["int1"]["cs_f"], parameters["temp_c"])
+    ktc2 = blocks.ktc_variance(parameters["int2"]["cs_f"], parameters["temp_c"])
+    white = parameters["noise"]["sampled_white_v2"]
+    e1 = (rng.standard_normal(count) * np.sqrt(ktc1 + white)
+          + flicker_sequence(parameters["noise"]["flicker_v2"], fs_hz, count, rng)) / FULL_SCALE
+    e2 = rng.standard_normal(count) * np.sqrt(ktc2) / FULL_SCALE
+    return e1, e2
+
+
+def sweep(int1, int2, levels_dbfs, setting, e1=None, e2=None, points=POINTS):
+    n = np.arange(points + SETTLE) - SETTLE
+    amplitude = 10.0 ** (np.asarray(levels_dbfs) / 20.0)
+    u = amplitude[:, None] * np.sin(2.0 * np.pi * setting["signal_bin"] * n / points)[None, :]
+    bits, x1, x2 = modulate(u, int1, int2, e1, e2)
+    band = points // (2 * setting["osr"])
+    counted = bits[:, SETTLE:]
+    return {
+        "sndr_db": spectrum.sndr_db(counted, setting["signal_bin"], band),
+        "noise_rms_fs": spectrum.inband_noise_rms(counted, setting["signal_bin"], band, amplitude),
+        "x1_peak": np.abs(x1[:, SETTLE:]).max(axis=1),
+        "x2_peak": np.abs(x2[:, SETTLE:]).max(axis=1),
+        "bits": counted,
+    }
+
+
+def block_parameters(where):
+    int1, first = blocks.integrator("benches/int1_step.sp", "benches/int1_ratio.sp", "int1", where)
+    int2, second = blocks.integrator("benches/int2_step.sp", "model/decks/int2_ratio.sp", "int2", where)
+    noise = blocks.first_amplifier_noise(where)
+    return int1, int2, {"int1": first, "int2": second, "noise": noise, "temp_c": where["temp_c"]}
+
+
+def main(levels=LEVELS_DBFS, points=POINTS):
+    where = blocks.corner()
+    setting = MODES[where["mode"]]
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    rng = np.random.default_rng(seed)
+    int1, int2, parameters = block_parameters(where)
+
+    fs_hz, osr = setting["fs_hz"], setting["osr"]
+    e1, e2 = input_noise(parameters, fs_hz, points + SETTLE, rng)
+    full = sweep(int1, int2, levels, setting, e1, e2, points)
+    quiet = sweep(int1, int2, levels, setting, points=points)
+    ideal = sweep(Integrator.linear(0.2), Integrator.linear(0.4), levels, setting, points=points)
+
+    sndr, level = spectrum.peak(levels, full["sndr_db"])
+    sndr_quiet, _ = spectrum.peak(levels, quiet["sndr_db"])
+    sqnr, _ = spectrum.peak(levels, ideal["sndr_db"])
+    at = list(levels).index(level)
+
+    band_hz = fs_hz / (2 * osr)
+    lowest_hz = spectrum.DC_BINS * fs_hz / points
+    noise = parameters["noise"]
+    ktc1 = blocks.ktc_variance(parameters["int1"]["cs_f"], where["temp_c"])
+    figures = {
+        "sndr_db": sndr,
+        "peak_dbfs": level,
+        "sqnr_db": sqnr,
+        "sndr_noiseless_db": sndr_quiet,
+        "noise_total_uv": 1e6 * FULL_SCALE * full["noise_rms_fs"][at],
+        "noise_quantization_uv": 1e6 * FULL_SCALE * ideal["noise_rms_fs"][at],
+        "noise_ktc_uv": 1e6 * np.sqrt(ktc1 / osr),
+        "noise_amp_white_uv": 1e6 * np.sqrt(noise["sampled_white_v2"] / osr),
+        "noise_amp_flicker_uv": 1e6 * np.sqrt(noise["flicker_v2"] * np.log(band_hz / lowest_hz)),
+        "amp_white_nv_rthz": 1e9 * np.sqrt(noise["white_v2_hz"]),
+        "amp_flicker_corner_hz": noise["flicker_v2"] / noise["white_v2_hz"],
+        "int1_c": parameters["int1"]["c"],
+        "int2_c": parameters["int2"]["c"],
+        "int1_gain_db": parameters["int1"]["gain_db"],
+        "int2_gain_db": parameters["int2"]["gain_db"],
+        "x1_peak_fs": full["x1_peak"][at],
+        "x2_peak_fs": full["x2_peak"][at],
+    }
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"Error: {name} is not a number", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+
+    # records for the datasheet's curves
+    np.savez_compressed(
+        where["folder"] / "model_records.npz",
+        levels_dbfs=np.asarray(levels), sndr_db=full["sndr_db"], sndr_noiseless_db=quiet["sndr_db"],
+        sqnr_db=ideal["sndr_db"], peak_bits=full["bits"][at], fs_hz=fs_hz, osr=osr,
+        signal_bin=setting["signal_bin"], int1_x=parameters["int1"]["x"], int1_s=parameters["int1"]["s"],
+        int2_x=parameters["int2"]["x"], int2_s=parameters["int2"]["s"],
+        noise_frequency=noise["frequency"], noise_density=noise["density"])
+    (where["folder"] / "model_figures.json").write_text(json.dumps(
+        {name: float(value) for name, value in figures.items()}, indent=1))
+    return 0
