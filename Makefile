@@ -3,8 +3,10 @@
 #   make install   what the project needs on a fresh machine (Debian packages; the tools it checks for)
 #   make run       the main job: the modulator at typical in both modes, xin = -0.5 and +0.5
 #   make layout    bd_int1's layout from layout/bd_int1.tcl into build/layout (Magic)
-#   make test      the layout, then every configuration in signoff/ through `signoff run`, whole,
+#   make test      the layout, the short tests of the model and of the benches' measurements
+#                  (tests/), then every configuration in signoff/ through `signoff run`, whole,
 #                  then the pending list
+#   make unit      the short tests alone
 #   make plots     docs/bd_int1_layout.png from the built layout
 #   make sim BENCH=name [CORNER=tt]   one bench at one corner while designing
 
@@ -12,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: install run layout test sim plots pending clean
+.PHONY: install run layout unit test sim plots pending clean
 
 install:
 	@bash tools/install.sh
@@ -30,8 +32,11 @@ plots: layout
 run: layout
 	signoff sim signoff/botdelta.toml mod --corner tt -j $(JOBS) --out build/signoff/run_mod
 
+unit:
+	python3 -m unittest discover -s tests -t . -v
+
 test: layout
-	@status=0; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; done; \
+	@status=0; $(MAKE) --no-print-directory unit || status=1; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 sim: layout

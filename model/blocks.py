@@ -44,6 +44,9 @@ def run_deck(deck, name, where, extra_lines=(), cut_at=None):
     """Run a deck on the corner's cells; its printed figures and its whole output."""
     lines = (ROOT / deck).read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    # includes resolve from the project's root, as in signoff's own runs
+    body = [f".include {ROOT / line.split()[1]}" if line.lower().startswith(".include ")
+            and not line.split()[1].startswith("/") else line for line in body]
     if cut_at is not None:
         marks = [k for k, line in enumerate(body) if line.startswith(cut_at)]
         if len(marks) != 1:
@@ -146,20 +149,27 @@ def first_amplifier_noise(where):
     if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
         raise BlockRunError("int1_noise: density.txt has too few rows")
     frequency, density = data[:, 0], data[:, 1] ** 2
+    white, flicker, sampled_white = fit_density(frequency, density, "int1_noise")
+    return {"white_v2_hz": white, "flicker_v2": flicker, "sampled_white_v2": sampled_white,
+            "frequency": frequency, "density": density}
+
+
+def fit_density(frequency, density, run):
+    """White + flicker/f over 100 Hz to 100 kHz, and the white variance that the samples take."""
     if not (np.all(np.isfinite(density)) and np.all(density > 0)):
-        raise BlockRunError("int1_noise: a noise density is not a positive number")
+        raise BlockRunError(f"{run}: a noise density is not a positive number")
     fit = (frequency >= 100.0) & (frequency <= 1e5)
+    if fit.sum() < 10:
+        raise BlockRunError(f"{run}: fewer than 10 points between 100 Hz and 100 kHz")
     design = np.column_stack([np.ones(fit.sum()), 1.0 / frequency[fit]])
     weights = 1.0 / density[fit]
     solution, *_ = np.linalg.lstsq(design * weights[:, None], density[fit] * weights, rcond=None)
     white, flicker = solution
     if white <= 0 or flicker < 0:
-        raise BlockRunError(f"int1_noise: the fit white {white:.3g}, flicker {flicker:.3g} is not a density")
+        raise BlockRunError(f"{run}: the fit white {white:.3g}, flicker {flicker:.3g} is not a density")
     # the whole white part folds into the samples; flicker stays at low frequency
     excess = np.clip(density - flicker / frequency, 0.0, None)
-    sampled_white = np.trapezoid(excess, frequency)
-    return {"white_v2_hz": white, "flicker_v2": flicker, "sampled_white_v2": sampled_white,
-            "frequency": frequency, "density": density}
+    return white, flicker, np.trapezoid(excess, frequency)
 
 
 def ktc_variance(cs, temp_c):

@@ -13,9 +13,15 @@ MODES = {
     0: {"fs_hz": 2.56e6, "osr": 128, "signal_bin": 53},
     1: {"fs_hz": 256e3, "osr": 256, "signal_bin": 29},
 }
-LEVELS_DBFS = (-40, -30, -20, -15, -12, -10, -8, -6, -4.5, -3, -2)
+LEVELS_DBFS = (-40, -30, -20, -15, -12, -10, -8, -6, -4.5, -3, -2, -1)
 POINTS = 2 ** 16
 SETTLE = 1024
+
+# the long record (make records): 1 dB steps and four times the points, the sine on the prime
+# bin nearest four times the short record's
+LONG_LEVELS_DBFS = tuple(range(-60, 1))
+LONG_POINTS = 2 ** 18
+LONG_SIGNAL_BIN = {0: 211, 1: 113}
 
 
 def flicker_sequence(flicker_v2, fs_hz, count, rng):
@@ -65,9 +71,15 @@ def block_parameters(where):
     return int1, int2, {"int1": first, "int2": second, "noise": noise, "temp_c": where["temp_c"]}
 
 
-def main(levels=LEVELS_DBFS, points=POINTS):
+def main():
     where = blocks.corner()
-    setting = MODES[where["mode"]]
+    setting = dict(MODES[where["mode"]])
+    levels, points = LEVELS_DBFS, POINTS
+    if os.environ.get("MODEL_RECORD") == "long":
+        levels, points = LONG_LEVELS_DBFS, LONG_POINTS
+        setting["signal_bin"] = LONG_SIGNAL_BIN[where["mode"]]
+    elif os.environ.get("MODEL_RECORD"):
+        raise ValueError(f"MODEL_RECORD={os.environ['MODEL_RECORD']}: only 'long' is known")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     rng = np.random.default_rng(seed)
     int1, int2, parameters = block_parameters(where)

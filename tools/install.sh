@@ -12,8 +12,11 @@ if ((${#need_apt[@]})); then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
+# the model's and the plots' Python packages, from PyPI
+python3 -c "import numpy, scipy, matplotlib" 2>/dev/null ||
+  python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
 missing=()
-for tool in ngspice signoff magic netgen klayout; do
+for tool in ngspice signoff magic netgen klayout iverilog; do
   command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 [ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || missing+=("the SKY130 kit under PDK_ROOT")
@@ -21,4 +24,4 @@ if ((${#missing[@]})); then
   echo "install: missing ${missing[*]}: this machine is not of the project's kind" >&2
   exit 1
 fi
-echo "install: make patch rsync ngspice signoff magic netgen klayout and the SKY130 kit are present"
+echo "install: make patch rsync ngspice signoff magic netgen klayout iverilog, numpy scipy matplotlib and the SKY130 kit are present"

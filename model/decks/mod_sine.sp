@@ -1,0 +1,66 @@
+mod_sine: the botdelta modulator on transistors with a sine at half scale, x1 at each phi2 end
+.param mode=0
+.param tper = {mode == 0 ? 390.625n : 3.90625u}
+.param ncnt = 256
+.param tramp = {20*tper}
+.param tcnt0 = {84*tper}
+.param tend = {tcnt0 + ncnt*tper + tper/4}
+.param amp = {0.5*(vrefp - vrefn)/2}
+.param fin = {1/(ncnt*tper)}
+.options reltol=1e-4
+
+* supply ramp; references, vcm and the input follow it, so no pin rises above vdd
+Vdd     vdd    0  PWL(0 0 {tramp} {vdd})
+Vss     vss    0  0
+Brefp   vrefp  0  V = {vrefp/vdd}*v(vdd)
+Brefn   vrefn  0  V = {vrefn/vdd}*v(vdd)
+Bcm     vcm    0  V = {vcm/vdd}*v(vdd)
+
+* one period of the sine over the counted cycles, through 1 kOhm a side
+Bsp     sigp   0  V = ({vcm} + {amp}*sin(2*pi*{fin}*(time - {tcnt0})))*v(vdd)/{vdd}
+Bsn     sign   0  V = ({vcm} - {amp}*sin(2*pi*{fin}*(time - {tcnt0})))*v(vdd)/{vdd}
+Rsp     sigp   inp  1k
+Rsn     sign   inn  1k
+
+* clock with 1 ns edges through its source impedance, low (phi2) first
+Vck0    ck0    0  PULSE(0 1 {tper/2} 1n 1n {tper/2 - 1n} {tper})
+Bclk    ck1    0  V = v(ck0)*v(vdd)
+Rclk    ck1    clk  1k
+Bmode   mode   0  V = {mode}*v(vdd)
+
+Xmod    inp inn vrefp vrefn vcm clk mode bs vdd vss  bd_mod
+.include top/bd_mod.spice
+
+.tran {tper/200} {tend} 0 {tper/100}
+.csparam tp = {tper}
+.csparam t0 = {tcnt0}
+.csparam ncnt = {ncnt}
+.csparam vsup = {vdd}
+
+.control
+save v(bs) v(xmod.x1p) v(xmod.x1n) v(sigp) v(sign)
+run
+
+* cycle k: phi2 from t0 + k tp takes the input sampled as phi1 ended there and the decision in
+* force at mid phi2; x1 is read 3 ns before clk rises; cycle -1 gives the replay its start
+let k = -1
+while k < ncnt
+  let ts = t0 + k*tp + 1e-9
+  let tb = t0 + (k + 0.25)*tp
+  let te = t0 + (k + 0.5)*tp - 3e-9
+  meas tran usp find v(sigp) at=$&ts
+  meas tran usn find v(sign) at=$&ts
+  meas tran bsk find v(bs) at=$&tb
+  meas tran xp find v(xmod.x1p) at=$&te
+  meas tran xn find v(xmod.x1n) at=$&te
+  let ud = usp - usn
+  let yk = 0
+  if bsk > vsup/2
+    let yk = 1
+  end
+  let xd = xp - xn
+  echo "rec $&k $&ud $&yk $&xd"
+  let k = k + 1
+end
+.endc
+.end
