@@ -8,13 +8,14 @@
 #                  then the pending list
 #   make unit      the short tests alone
 #   make plots     docs/bd_int1_layout.png from the built layout
+#   make flow      bd_sinc3 through the stock OpenROAD flow into build/flow, then its four figures
 #   make sim BENCH=name [CORNER=tt]   one bench at one corner while designing
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: install run layout unit test sim plots pending clean
+.PHONY: install run layout unit flow test sim plots pending clean
 
 install:
 	@bash tools/install.sh
@@ -28,6 +29,9 @@ layout:
 
 plots: layout
 	$${PYTHON_EXE:-python3} layout/plot_bd_int1.py
+
+flow:
+	$${PYTHON_EXE:-python3} flow/run.py build/flow
 
 run: layout
 	signoff sim signoff/botdelta.toml mod --corner tt -j $(JOBS) --out build/signoff/run_mod

@@ -8,6 +8,8 @@ need_apt=()
 for tool in make patch rsync; do
   command -v "$tool" >/dev/null 2>&1 || need_apt+=("$tool")
 done
+# the stock OpenROAD flow times each step with GNU time
+[ -x /usr/bin/time ] || need_apt+=(time)
 if ((${#need_apt[@]})); then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
@@ -16,12 +18,14 @@ fi
 python3 -c "import numpy, scipy, matplotlib" 2>/dev/null ||
   python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
 missing=()
-for tool in ngspice signoff magic netgen klayout iverilog; do
+for tool in ngspice signoff magic netgen klayout iverilog openroad yosys python3; do
   command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
 done
 [ -n "${PDK_ROOT:-}" ] && [ -f "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ] || missing+=("the SKY130 kit under PDK_ROOT")
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || missing+=("OpenROAD-flow-scripts under FLOW_HOME")
+yosys -q -p "plugin -i slang" >/dev/null 2>&1 || missing+=("the slang plugin of yosys")
 if ((${#missing[@]})); then
   echo "install: missing ${missing[*]}: this machine is not of the project's kind" >&2
   exit 1
 fi
-echo "install: make patch rsync ngspice signoff magic netgen klayout iverilog, numpy scipy matplotlib and the SKY130 kit are present"
+echo "install: make patch rsync time ngspice signoff magic netgen klayout iverilog openroad yosys (slang) python3, numpy scipy matplotlib, ORFS and the SKY130 kit are present"

@@ -108,3 +108,21 @@ bd_clkgen with 60 fF on each of its eight lines. gap_min_ns is the time from the
 closing phase off to the first line of the opening phase on, over p, pb, pd and pdb, at both clock
 edges (vdd/2 crossings). dly_min_ns and dly_max_ns span the bottom-plate delays of both phases and
 both complements; skew_max_ns is the largest crossing difference between a line and its complement.
+
+## decim_flow
+
+A command bench: flow/run.py takes bd_sinc3 through the stock OpenROAD flow (sky130hd, flow/config.mk
+and flow/bd_sinc3.sdc) with its work folder in $SIGNOFF_DIR, or in the folder given as its argument,
+and reads the flow's own metrics. The flow times the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) views in one session, with the extracted parasitics and a 5 % derate, and its slack metrics
+are the worst over both. It takes about 2 minutes on 2 cores.
+
+| figure | how |
+|---|---|
+| drc_violations | detailedroute__route__drc_errors of the last detailed routing (5_2_route.json) |
+| antenna_violations | nets or pins that check_antennas finds after routing, the larger count (5_2_route.json) |
+| setup_slack_ns | finish__timing__setup__ws (6_report.json) |
+| hold_slack_ns | finish__timing__hold__ws (6_report.json) |
+
+A failed step, a missing metrics file or key, a value that is not finite, or a final report that
+did not load both corners ends the run with an error, so no figure is printed.

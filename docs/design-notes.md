@@ -212,6 +212,17 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    3.33 ns or more and 5.6 uW at tt in Mode A (uncommitted change on top of commit 115b7c8); `signoff run
    signoff/botdelta.toml` at commit 48ff9a3 then gave 0.54 to 0.831 ns at every corner, met.
 
+## bd_sinc3 flow
+
+1. **Signed output port stops the flow after synthesis.** `word` is declared
+   `output logic signed [25:0]`, and Yosys' default Verilog frontend keeps the sign on the port
+   declaration of 1_2_yosys.v. OpenSTA's netlist reader rejects it (STA-0171, syntax error at
+   `output signed [25:0] word;`), so the first OpenROAD step failed. Fix: flow/config.mk
+   synthesises through the slang frontend (SYNTH_HDL_FRONTEND = slang), which writes plain port
+   declarations, and the RTL is unchanged. `signoff sim signoff/botdelta.toml decim_flow --corner
+   tt` on top of commit 01d1b39 then gave 0 routing and 0 antenna violations, 193.375 ns of setup slack (slow corner, the
+   port budgets) and 0.2613 ns of hold slack (fast corner, count[0] onto itself).
+
 ## Benches
 
 1. **mod: power measure.** `meas tran pavg avg par('-v(vdd)*i(vdd)')` fails in a control block
