@@ -109,6 +109,44 @@ closing phase off to the first line of the opening phase on, over p, pb, pd and 
 edges (vdd/2 crossings). dly_min_ns and dly_max_ns span the bottom-plate delays of both phases and
 both complements; skew_max_ns is the largest crossing difference between a line and its complement.
 
+## model
+
+A command bench (`python3 -m model sndr`), run at each corner and mode. It makes its own block runs
+through the corner's header and cell netlist, in its run folder: int1_step and int2_step for the
+s(x) tables, int1_ratio and model/decks/int2_ratio.sp for CS/CI from charges, and the transient,
+hold and operating-point check of int1_loop followed by a .noise run of the summing nodes
+(default solver; the bench's holds made noiseless). Any failed run ends the bench with an error.
+
+The model (model/) then runs the loop of the charge equations on those parameters: a coherent sine
+on bin 53 (Mode A) or 29 (Mode B) of 2^16 points after 1024 cycles of settling, at 12 levels from
+-40 to -1 dBFS, Hann window, signal in three bins, DC in two, noise and distortion in the other bins
+up to fs/(2 OSR). e1 holds kT/C of CS1 (4kT/CS a sample), the summing node's white noise as the
+samples take it (its .noise density less the flicker fit, integrated over 10 Hz to 1 GHz) and a
+flicker sequence of the fitted density (white + flicker/f over 100 Hz to 100 kHz); e2 holds kT/C of
+CS2. ngspice has no periodic noise analysis, so the amplifier's noise is an estimate from .noise
+about the held phi2 point. The seed is signoff's, or 1.
+
+| figure | how |
+|---|---|
+| sndr_db, peak_dbfs | the best SNDR over the sweep and its input level |
+| sndr_noiseless_db | the same loop without e1 and e2: quantization and the s(x) curves' distortion |
+| sqnr_db | the ideal loop (c1 = 0.2, c2 = 0.4, no s(x), no noise) |
+| noise_total_uv, noise_quantization_uv | in-band noise and distortion at the peak's level, full run and ideal loop |
+| noise_ktc_uv, noise_amp_white_uv, noise_amp_flicker_uv | the in-band parts of e1, from their densities |
+| amp_white_nv_rthz, amp_flicker_corner_hz | the fitted summing-node density |
+| int1_c, int2_c, int1_gain_db, int2_gain_db | the block figures the model took |
+
+`make records` runs the long record: 61 levels from -60 to 0 dBFS and 2^18 points, at tt and at
+the worst corner of the short records.
+
+## model_match
+
+A command bench (`python3 -m model match`) at tt. model/decks/mod_sine.sp runs the transistor
+modulator from the supply ramp of mod with one period of a sine at half scale over the 256 counted
+cycles. For cycles -1 to 255 it prints the input as phi1 ended, the decision in force at mid phi2
+and x1 3 ns before clk rises. The model's int1, on this run's own int1_step and int1_ratio, replays
+the input and bitstream from cycle -1's x1. err_pct = 100 rms(x1_model - x1) / (max x1 - min x1).
+
 ## decim_flow
 
 A command bench: flow/run.py takes bd_sinc3 through the stock OpenROAD flow (sky130hd, flow/config.mk
