@@ -8,6 +8,8 @@
 #                  then the pending list
 #   make unit      the short tests alone
 #   make plots     docs/bd_int1_layout.png from the built layout
+#   make records   the model's long records (61 levels, 2^18 points) at tt and fs_hot, both modes,
+#                  into build/records; their results are in docs/records.md
 #   make flow      bd_sinc3 through the stock OpenROAD flow into build/flow, then its four figures
 #   make sim BENCH=name [CORNER=tt]   one bench at one corner while designing
 
@@ -15,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: install run layout unit flow test sim plots pending clean
+.PHONY: install run layout unit records flow test sim plots pending clean
 
 install:
 	@bash tools/install.sh
@@ -42,6 +44,13 @@ unit:
 test: layout
 	@status=0; $(MAKE) --no-print-directory unit || status=1; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+RECORD_CORNERS ?= tt fs_hot
+
+records: layout
+	@for c in $(RECORD_CORNERS); do for m in 0 1; do \
+	  MODEL_RECORD=long signoff sim signoff/botdelta.toml model --corner $$c --at mode=$$m -j 1 \
+	    --out build/records/$${c}_mode_$$m || exit 1; done; done
 
 sim: layout
 	signoff sim signoff/botdelta.toml $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/signoff/sim_$(BENCH)
