@@ -1,0 +1,87 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+# the typical corner as signoff adds it
+CORNER = {"vdd": 1.8, "vrefp": 1.3, "vrefn": 0.5, "vcm": 0.9, "mode": 0}
+
+# a guard against a hung run, far above the few seconds that a stand-in takes
+TIMEOUT = 300
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class Run:
+    def __init__(self, deck, returncode, log):
+        self.deck = deck
+        self.returncode = returncode
+        self.log = log
+        self.figures = {}
+        self.garbled = {}
+        for line in log.splitlines():
+            match = FIGURE.match(line)
+            if not match:
+                continue
+            name, text = match.groups()
+            try:
+                self.figures[name] = float(text)
+                self.garbled.pop(name, None)
+            except ValueError:
+                self.garbled[name] = text
+
+    def lines(self, word):
+        """The log's lines that start with word, split into fields."""
+        return [line.split()[1:] for line in self.log.splitlines() if line.split()[:1] == [word]]
+
+    def tail(self, count=25):
+        return "\n".join(self.log.splitlines()[-count:])
+
+
+def standin_text(standin, cell):
+    with open(os.path.join(CASES, standin)) as handle:
+        text = handle.read()
+    if cell:
+        text = re.sub(r"^(\.subckt|\.ends)\s+bd_int1\b", r"\1 " + cell, text, flags=re.M)
+    return text
+
+
+def compose(bench, target, params):
+    """The bench as signoff runs it: corner parameters after the deck's own, the block included, one thread."""
+    with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
+        lines = handle.read().splitlines()
+
+    last_param = max(i for i, line in enumerate(lines) if line.lower().startswith(".param"))
+    values = dict(CORNER)
+    values.update(params)
+    added = [".param " + " ".join("%s=%s" % (name, value) for name, value in values.items())]
+    if not any(re.match(r"\.include\s+%s\s*$" % re.escape(target), line) for line in lines):
+        added.insert(0, ".include " + target)
+    lines[last_param + 1:last_param + 1] = added
+
+    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".control")]
+    if len(starts) != 1:
+        raise ValueError("%s: expected one .control block, found %d" % (bench, len(starts)))
+    lines.insert(starts[0] + 1, "set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
+def run(bench, standin, target, params, cell=None):
+    """Runs the bench on a stand-in at target (a path in a fresh folder) with ngspice -b."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    deck = compose(bench, target, params)
+    with tempfile.TemporaryDirectory(prefix="botdelta_%s_" % bench) as folder:
+        os.makedirs(os.path.join(folder, os.path.dirname(target)), exist_ok=True)
+        with open(os.path.join(folder, target), "w") as handle:
+            handle.write(standin_text(standin, cell))
+        with open(os.path.join(folder, bench + ".sp"), "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", bench + ".sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                timeout=TIMEOUT)
+    return Run(deck, result.returncode, result.stdout)
