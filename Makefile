@@ -40,6 +40,7 @@ run: layout
 
 unit:
 	python3 -m unittest discover -s tests -t . -v
+	@echo "=== tests/misses.txt: cases that fail as listed misses"; grep -v '^#' tests/misses.txt || true
 
 test: layout
 	@status=0; $(MAKE) --no-print-directory unit || status=1; for c in $(CONFIGS); do echo "=== signoff run $$c"; signoff run $$c -j $(JOBS) || status=1; done; \

@@ -127,6 +127,14 @@ if sxy >= 0
 end
 let g0 = -sxx/sxy
 
+* the ramp must cross the whole window, or the least gain is read over part of it
+let vhigh = vecmax(vo)
+let vlow = vecmin(vo)
+if vhigh < 0.37 | vlow > -0.37
+  echo "Error: the ramp did not reach +-0.37 V a side (it ran from $&vlow to $&vhigh V)"
+  quit 1
+end
+
 * least gain over +-0.37 V a side, over spans of four samples (about 40 mV of output); a span
 * whose summing node does not fall while the output moves 30 mV is beyond the reading's resolution
 let gmin = 1e9

@@ -57,6 +57,17 @@ while k < ncnt
   let te = t0 + (k + 0.5)*tp - 3e-9
   let tc = t0 + (k + 0.5)*tp - 2e-9
   let tq = t0 + (k + 1.25)*tp
+
+  * a failed meas keeps its last value: preset each one, and refuse a cycle where one failed
+  let bsk = -99
+  let c1k = -99
+  let c1m = -99
+  let c2k = -99
+  let c2m = -99
+  let tx = -99
+  let x2p = -99
+  let x2n = -99
+  let bsq = -99
   meas tran bsk find v(bs) at=$&tb
   meas tran c1k find v(xmod.x1p) at=$&te
   meas tran c1m find v(xmod.x1n) at=$&te
@@ -66,6 +77,14 @@ while k < ncnt
   meas tran x2p find v(xmod.x2p) at=$&tx
   meas tran x2n find v(xmod.x2n) at=$&tx
   meas tran bsq find v(bs) at=$&tq
+  if tx < tc | tx > tc + tp/4
+    echo "Error: p1 did not rise in counted cycle $&k"
+    quit 1
+  end
+  if bsk < -9 | c1k < -9 | c1m < -9 | c2k < -9 | c2m < -9 | x2p < -9 | x2n < -9 | bsq < -9
+    echo "Error: a measure of counted cycle $&k failed"
+    quit 1
+  end
   if bsk > vsup/2
     let ones = ones + 1
   end

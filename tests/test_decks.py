@@ -4,7 +4,7 @@ import unittest
 
 import numpy
 
-import compose
+from tests import compose
 
 PERIOD = {0: 390.625e-9, 1: 3.90625e-6}
 MISSES = os.path.join(compose.ROOT, "tests", "misses.txt")
