@@ -264,6 +264,22 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    bench of 48ff9a3.
 9. **A deck parameter named ln** clashes with ngspice's logarithm and stopped a dac run with
    "Undefined parameter swx_nrds". Parameters now have longer names.
+10. **mod printed a passing decision count on broken inputs.** With p1 dead, stopped after cycle
+   127, or x2 missing (stand-ins of tests/cases/), ngspice exited 0 and mod printed
+   wrong_decisions = 0, 51 and 0: a failed `meas` keeps its last value, or leaves the vector
+   undefined, and the loop counted nothing. Fix: each measure of a counted cycle is preset to -99
+   and the deck stops with an error when one stays there or p1's rise is not within a quarter
+   period of clk's. The three cases of tests/test_decks.py (Modulator) now read the refusal.
+11. **int1_step and int2_step read the window over part of it.** With CI doubled on a stand-in the
+   ramp spanned about +-0.25 V a side, and gain_min_db read 40.0 dB for an amplifier that falls to
+   30 dB from 0.3 V on: the deck counted spans inside the window, not the ramp's reach. Fix: the
+   deck stops with an error unless the sampled output reaches both -0.37 and +0.37 V a side. On
+   the cells as built the ramp reaches -0.42 / +0.39 V a side at fs_hot (the narrowest, bd_int1,
+   both modes), in the model bench's own int1_step runs on commit d4efb4a.
+12. **The model's .noise run gave no data.** A noise input source needs an AC value, and the deck's
+   `save` list left the noise plot empty ("no data saved for Noise analysis"). Fix: the model sets
+   `@vdp[acmag] = 1` and `save all` before `noise`, and makes the bench's 1 GOhm and 1 Ohm holds
+   noiseless (`noisy = 0`), since they are not part of the circuit.
 
 
 ## Crossings
