@@ -164,3 +164,31 @@ are the worst over both. It takes about 2 minutes on 2 cores.
 
 A failed step, a missing metrics file or key, a value that is not finite, or a final report that
 did not load both corners ends the run with an error, so no figure is printed.
+
+## decim
+
+The decimator's bench is a Python script (tb/decim.py) around two Icarus Verilog tops, not a deck.
+Its bitstream has 43008 bits: 20480 from the model's loop (ideal integrators, c1 = 0.2 and
+c2 = 0.4) on a sine of amplitude 0.5 and period 4096 cycles, then 10240 ones, 10240 zeros, 1024
+alternating bits and 1024 zeros with a lone one every 331. The long runs give full-scale words of
+both signs and drive the second integrator past 2^25, so the integrators wrap. The script stops
+with an error when the stimulus misses either, or when a mode has fewer than 64 words.
+
+tb/bd_sinc3_tb.sv holds reset for three clocks, releases it in mid-cycle, and moves bs 5 ns after
+each rising edge, so the edge takes the previous bit. Words are read at the falling edge while
+valid is high. The model's words (model/sinc3.py) are compared one by one with the RTL's, and a
+missing or extra word counts as a mismatch.
+
+tb/bd_sinc3_reset_tb.sv starts with every register at x, runs four clocks with bs toggling, holds
+reset for three clocks and then runs 1024. Every bit of word and valid that is x or z is counted
+at both clock edges, from reset's fall on. The run is refused when the outputs were already known
+before reset or no word came out after it.
+tests/test_decim.py runs the reset test on a stand-in whose word register reset does not clear
+(tests/cases/sinc3_word_unreset.sv): it must count 26 unknown bits on each of 261 edges in mode 0
+and 517 in mode 1, and it does (make unit).
+
+| figure | how |
+|---|---|
+| mismatches_mode0, mismatches_mode1 | words that differ from the model's, or are missing, extra or unknown |
+| mismatches | both modes |
+| unknowns | unknown output bits of the reset test, both modes |
