@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: install run layout unit records flow test sim plots pending clean
+.PHONY: install run layout unit records flow test sim plots datasheet pending clean
 
 install:
 	@bash tools/install.sh
@@ -31,6 +31,13 @@ layout:
 
 plots: layout
 	$${PYTHON_EXE:-python3} layout/plot_bd_int1.py
+
+# the README's and the datasheet's tables and the datasheet's curves, from a whole run of `make test`
+RUN ?= build/signoff/botdelta
+datasheet:
+	@test -n "$(COMMIT)" || { echo "make datasheet COMMIT=<the commit the run was made at> [RUN=folder]"; exit 1; }
+	python3 tools/results_table.py $(COMMIT) $(RUN)
+	python3 tools/datasheet_plots.py $(RUN)
 
 flow:
 	$${PYTHON_EXE:-python3} flow/run.py build/flow

@@ -8,8 +8,9 @@ c2 = 0.4) with a StrongARM quantizer, a one-bit reference DAC and a two-phase no
 clock generator. Mode A samples at 2.56 MHz (OSR 128, 10 kHz band); Mode B samples at 256 kHz
 (OSR 256, 500 Hz band) with the integrators narrowed by the mode pin. References 1.3 V and 0.5 V
 give +-0.8 V differential full scale around a 0.9 V common mode; supply 1.7 to 1.9 V, -40 to
-85 C. A sinc3 decimator in SystemVerilog (ratio 128 or 256) follows; it and the Python model
-are not built yet (signoff/pending).
+85 C. A sinc3 decimator in SystemVerilog (rtl/bd_sinc3.sv, ratio 128 or 256 by the mode pin,
+26-bit words at +-2^24 full scale) follows. A Python model of the charge equations (model/), on
+block runs made at each corner, carries the SNDR rows. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -107,7 +108,9 @@ make test    # the layout, then every configuration in signoff/ through `signoff
 
 `make run` prints ones_err, power_uw and the output common modes of both integrators
 (int1_vocm_mv, int2_vocm_mv) for each mode and input. `make test` is what CI (.ci/run) calls;
-`make install` (called by CI) installs what the project uses.
+`make install` (called by CI) installs what the project uses. After a whole run, `make datasheet COMMIT=<commit>`
+rewrites the results tables here and in docs/datasheet.md and the datasheet's curves from
+build/signoff/botdelta.
 
 CI (.ci/run: `make install`, then `make test`) took 1926 s (32 minutes) on 8 cores, measured by
 `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 21bdc98 (its last line,
@@ -122,8 +125,14 @@ from it.
   verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that all that failed is on the
   pending list, signoff/pending.
 - ngspice (45), Magic, Netgen, KLayout (its Python module for the layout plot), the SKY130 kit
-  under PDK_ROOT (sky130A, sky130_fd_pr models), GNU make; `patch` and `rsync` from Debian
-  (tools/install.sh installs them where missing and checks for the rest).
+  under PDK_ROOT (sky130A, sky130_fd_pr models), GNU make; `patch`, `rsync` and `time` from Debian.
+- Icarus Verilog (iverilog, vvp) for the decimator's bench and reset test; OpenROAD, Yosys (with
+  its built-in slang frontend) and the OpenROAD flow scripts under FLOW_HOME (sky130hd) for its
+  flow.
+- Python 3 with numpy and scipy (the model) and matplotlib (the datasheet's curves), from PyPI.
+
+tools/install.sh (`make install`) installs the Debian and Python packages where missing and checks
+for the rest, failing loudly when one is absent.
 
 ## Layout of the project
 
@@ -134,7 +143,12 @@ from it.
 | benches/ | plain ngspice decks, one a bench; each prints its figures as `name = value` |
 | layout/ | bd_int1.tcl (Magic, writes build/layout/bd_int1.gds; `make layout`), plot_bd_int1.py (docs/bd_int1_layout.png; `make plots`) |
 | signoff/ | botdelta.toml (benches, cells, own rows, faults), bd_int1.toml (the drawn first integrator: DRC, LVS, extraction, its fault), the locked botdelta.limits.toml (copied from the lock, never edited here), pending |
-| tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs): a clock slip in bd_clkgen, a missing via in bd_int1's layout |
-| docs/ | design-notes.md (design failures, cause and fix, attempts), benches.md (each bench's method), bd_int1_layout.png |
+| rtl/ | bd_sinc3.sv, the sinc3 decimator (synthesisable SystemVerilog) |
+| tb/ | decim.py (the decimator's command bench), bd_sinc3_tb.sv (against the model's words), bd_sinc3_reset_tb.sv (unknown outputs after reset), in Icarus |
+| flow/ | run.py, config.mk, bd_sinc3.sdc: bd_sinc3 through the stock OpenROAD flow, sky130hd, slow and fast corners with a 5 % derate (`make flow`) |
+| model/ | the Python model: integrator.py (the charge equation on s(x)), loop.py (the CIFB loop), spectrum.py, blocks.py (the block runs that give its parameters), sndr.py and match.py (the command benches model and model_match), sinc3.py (the decimator's words), decks/ |
+| tests/ | unit tests (`make unit`): the model's and the benches' own measurements on inputs of known answer (tests/cases/), the decks on stand-ins; misses.txt lists cases that fail and stay in |
+| tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs): a clock slip in bd_clkgen, a missing via in bd_int1's layout, a short PMOS in bd_int2 (caught by the model's sndr_a), a swapped shift in bd_sinc3 |
+| docs/ | datasheet.md and its curves (datasheet_*.png), design-notes.md (design failures, cause and fix, attempts), benches.md (each bench's method), records.md (the model's long records, `make records`), bd_int1_layout.png |
 | doc/ | design_review.rst (the design reviews' findings, their fixes and what covers each) |
-| tools/ | install.sh (make install), results_table.py (writes the results table above from a run) |
+| tools/ | install.sh (make install), results_table.py (writes the results tables here and in the datasheet from a run), datasheet_plots.py (the datasheet's curves from a run) |
