@@ -280,6 +280,13 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    `save` list left the noise plot empty ("no data saved for Noise analysis"). Fix: the model sets
    `@vdp[acmag] = 1` and `save all` before `noise`, and makes the bench's 1 GOhm and 1 Ohm holds
    noiseless (`noisy = 0`), since they are not part of the circuit.
+13. **mod ran past signoff's time-out at ss_cold.** In the CI run at 23e493a (`.ci/run` on a clean
+   clone, eight runs at once), the mod runs took 27 minutes at tt and were stopped at signoff's
+   default 30 minutes at ss_cold; the run was cut there. Eight CPU-bound runs at once ran each 1.9
+   times slower than one alone on this machine (a timed Python loop: 2.5 s alone, 3.5 to 4.8 s
+   eight at once). Fix: minutes = 90 for mod and model_match (the same modulator run) and 60 for
+   the model's block runs, in signoff/botdelta.toml; the deck, its cycle counts and its tolerance
+   are unchanged.
 
 
 ## Crossings
