@@ -127,44 +127,55 @@ if sxy >= 0
 end
 let g0 = -sxx/sxy
 
-* the ramp must cross the whole window, or the least gain is read over part of it
-let vhigh = vecmax(vo)
-let vlow = vecmin(vo)
-if vhigh < 0.37 | vlow > -0.37
-  echo "Error: the ramp did not reach +-0.37 V a side (it ran from $&vlow to $&vhigh V)"
-  quit 1
+* the least gain over +-0.37 V a side is read only where the ramp crossed all of it, never over
+* part of it. No row judges int2's window (x2 stays within about +-0.27 V a side, and int2_gain is
+* the gain at the balanced output); where a weak amplifier stops the ramp short, the deck prints
+* the ramp's reach and no gain_min_db, and the model extends the s(x) table past the reach by its
+* end slopes
+let ramp_low_v = vecmin(vo)
+let ramp_high_v = vecmax(vo)
+let covered = 1
+if ramp_high_v < 0.37 | ramp_low_v > -0.37
+  let covered = 0
+  echo "int2_step: the ramp ran from $&ramp_low_v to $&ramp_high_v V a side, short of +-0.37 V: gain_min_db not read"
 end
 
-* least gain over +-0.37 V a side, over spans of four samples (about 40 mV of output); a span
-* whose summing node does not fall while the output moves 30 mV is beyond the reading's resolution
 let gmin = 1e9
 let nin = 0
-let k = 0
-while k < n - 4
-  if abs(vo[k]) <= 0.37 & abs(vo[k+4]) <= 0.37
-    let dv = vo[k+4] - vo[k]
-    let ds = vs[k+4] - vs[k]
-    if ds < 0 & dv > 0
-      let nin = nin + 1
-      let gl = -dv/ds
-      if gl < gmin
-        let gmin = gl
-      end
-    else
-      if dv > 0.03
+if covered > 0.5
+  * least gain over +-0.37 V a side, over spans of four samples (about 40 mV of output); a span
+  * whose summing node does not fall while the output moves 30 mV is beyond the reading's resolution
+  let k = 0
+  while k < n - 4
+    if abs(vo[k]) <= 0.37 & abs(vo[k+4]) <= 0.37
+      let dv = vo[k+4] - vo[k]
+      let ds = vs[k+4] - vs[k]
+      if ds < 0 & dv > 0
         let nin = nin + 1
+        let gl = -dv/ds
+        if gl < gmin
+          let gmin = gl
+        end
+      else
+        if dv > 0.03
+          let nin = nin + 1
+        end
       end
     end
+    let k = k + 1
   end
-  let k = k + 1
-end
-if nin < 60 | gmin > 1e8
-  echo "Error: the ramp did not cover +-0.37 V a side with a valid gain"
-  quit 1
+  if nin < 60 | gmin > 1e8
+    echo "Error: the ramp did not cover +-0.37 V a side with a valid gain"
+    quit 1
+  end
 end
 let gain_db = 20*log10(g0)
-let gain_min_db = 20*log10(gmin)
 let vocm_mv = cmw*1e3
-print gain_db gain_min_db idd_ua vocm_mv
+if covered > 0.5
+  let gain_min_db = 20*log10(gmin)
+  print gain_db gain_min_db idd_ua vocm_mv ramp_low_v ramp_high_v
+else
+  print gain_db idd_ua vocm_mv ramp_low_v ramp_high_v
+end
 .endc
 .end

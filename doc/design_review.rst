@@ -26,23 +26,24 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - high
      - bd_int1's inverter devices at long L, header and footer dropping little; Mode B switches
        off a whole finger group so current density holds; int1_step prints the s(x) table
-     - own row int1_window (gain_min_db >= 40 dB over +-0.37 V a side); the model's SNDR rows on
-       s(x) (not built)
-     - open: int1_window 9.5 dB at fs_hot, extracted, CI run at 21bdc98 (pending)
+     - own row int1_window (gain_min_db >= 40 dB over +-0.37 V a side); the model's rows sndr_a,
+       sndr_b and sndr_a_stretch, run on the measured s(x) at every corner
+     - open: int1_window 9.5 dB at fs_hot, extracted (pending); what the droop costs: sndr_a 71.9
+       dB and sndr_b 77.8 dB at fs_hot, peak at -12 dBFS, met (CI run at 9908eb4)
    * - R2
      - phi2 start at xin = +0.5 against y = -1: the summing node jumps 0.36 V and the pair slews
        on the whole tail current
      - high
      - tail current for 8 uA (Mode A) and 0.8 uA (Mode B) at the weakest corner
      - own row int1_settle (charge left unsettled, read after the following phi1, <= 0.1 %)
-     - open: int1_settle 0.43 % at ss_cold, Mode A, extracted, CI run at 21bdc98 (pending)
+     - open: int1_settle 0.43 % at ss_cold, Mode A, extracted, CI run at 9908eb4 (pending)
    * - R3
      - the modulator at ss_cold: a level-shifting CMFB leaves int1's output CM near 0.66 V and
        CS2 pumps int2 into a rail
      - high
      - each CMFB integrates its error (S1)
      - own rows int1_vocm, int2_vocm (<= 30 mV in the running modulator)
-     - met: int1_vocm 20.7 mV and int2_vocm 20.1 mV at worst (CI run at 21bdc98)
+     - met: int1_vocm 20.7 mV and int2_vocm 20.1 mV at worst (CI run at 9908eb4)
    * - R4
      - int1_start and int1_offset at ss_cold: closing the block on itself makes its CM loop
        positive; settle figures measured against the run's own end pass a dead block
@@ -50,7 +51,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - DM closed by E-sources; absolute targets (CM within 30 mV, DM within 1 mV of its end and
        20 mV of zero; 9999 when missed); the modulator counts after a ramp and 64 cycles
      - locked rows int1_startup, int2_startup, int1_offset, ones_density
-     - guarded: all four met at every corner (CI run at 21bdc98)
+     - guarded: all four met at every corner (CI run at 9908eb4)
    * - R5
      - sf at 1.7 V, -40 C and fs at 1.9 V, 85 C: the skewed corners move the lvt PMOS by 0.15 V
        against the NMOS
@@ -64,20 +65,20 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - high
      - clocked transient, vctl and CI voltages held, op checked within 5 mV, then the loop gain
      - locked rows int1_pm, int2_pm (the benches fail on a moved operating point)
-     - guarded: int1_pm and int2_pm met at every corner (CI run at 21bdc98)
+     - guarded: int1_pm and int2_pm met at every corner (CI run at 9908eb4)
    * - R7
      - ci1_cs1_ratio from the integrator's transfer reads 5 (1 + 1.2/A), 0.6 % at 46 dB
      - high
      - int1_ratio measures charges with sp and sn held at vcm, on the extracted block
      - locked row ci1_cs1_ratio (int1_ratio.err_pct)
-     - open: 0.61 % at tt, 1.08 % at fs_hot, extracted, CI run at 21bdc98 (pending)
+     - open: 0.61 % at tt, 1.08 % at fs_hot, extracted, CI run at 9908eb4 (pending)
    * - S1
      - refresh capacitors that dump onto a fixed reference only share charge: the CMFB cannot
        integrate its error
      - high
      - the dump reference Y is the output of an auto-zeroed SC integrator of (vout,cm - vcm)
      - int1_vocm, int2_vocm; int1_start, int2_start
-     - fixed: int1_vocm and int2_vocm met at every corner (CI run at 21bdc98)
+     - fixed: int1_vocm and int2_vocm met at every corner (CI run at 9908eb4)
    * - S2
      - Mode B leaves a tenth of the input device on, so the offset sigma grows by sqrt(10)
      - medium
@@ -91,14 +92,14 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - PMOS sized for R2's floor at ss_cold and sf_cold with the header nearly on; header and
        footer starve it at tt and the hot corners
      - int1_gain, int2_gain, int1_settle at every corner
-     - fixed: int1_gain and int2_gain met at every corner; int1_settle open (CI run at 21bdc98)
+     - fixed: int1_gain and int2_gain met at every corner; int1_settle open (CI run at 9908eb4)
    * - C2
      - the modulator at fs_hot, Mode B: int1's CMFB out of range, int2's vctl kicked 0.3 V a
        cycle by leakage of the off mode switches
      - high
      - mode switches off vctl in both integrators: group 2 is cut by switches in series with its header and footer; bd_int1's CMFB inverter made regular-Vt so its trip point follows vctl
      - int1_vocm, int2_vocm, int1_startup, int2_startup at ff_hot and fs_hot, Mode B
-     - fixed: all four met at ff_hot and fs_hot, both modes (CI run at 21bdc98)
+     - fixed: all four met at ff_hot and fs_hot, both modes (CI run at 9908eb4)
    * - C3
      - any hot-corner bench: 243 of 255 MOS had no junction areas, so no junction capacitance
        or leakage
@@ -112,8 +113,9 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - medium
      - none by sizing alone; attempts recorded in docs/design-notes.md; the model's SNDR on the
        measured s(x) decides what the droop costs
-     - own row int1_window; sndr_a, sndr_b (not built)
-     - open: three attempts recorded (pending)
+     - own row int1_window; sndr_a, sndr_b on the measured s(x) at every corner
+     - open: three attempts recorded (pending); sndr_a and sndr_b met at every corner, lowest at
+       fs_hot (71.9 / 77.8 dB, CI run at 9908eb4)
    * - C5
      - int1_start, int2_start, int1_offset, mod: references and vcm present while vdd is 0 V
        forward-bias the n-wells and pre-charge the nodes
@@ -121,7 +123,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - references, vcm, DAC levels and input follow the supply ramp; vlate = 1 brings vcm 5
        cycles after the supply
      - int1_startup, int2_startup; own rows int1_startup_late, int2_startup_late
-     - guarded: all four met at every corner (CI run at 21bdc98)
+     - guarded: all four met at every corner (CI run at 9908eb4)
    * - C6
      - int1_start with inp and inn crossed: the symmetric DM stays 0, so a DM-unstable cell
        passes
@@ -137,7 +139,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the change is read at the end of the following phi1; a real bd_int2 loads each copy, its
        CS2 taking the DAC level in phi2
      - own row int1_settle
-     - guarded: the row runs at every corner, both modes; open at 0.43 % (CI run at 21bdc98)
+     - guarded: the row runs at every corner, both modes; open at 0.43 % (CI run at 9908eb4)
    * - C8
      - cmp with a comparator that toggles every clock: every small decision reverses the last
      - medium
@@ -157,11 +159,11 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - high
      - mod runs at reltol 1e-4 (3e-4 still let 3 of 256 decisions go against x2 at sf_cold) and counts wrong decisions
      - own row mod_decisions (wrong_decisions = 0 at every corner, both modes, both inputs)
-     - fixed: mod_decisions 0 at every corner, both modes, both inputs (CI run at 21bdc98)
+     - fixed: mod_decisions 0 at every corner, both modes, both inputs (CI run at 9908eb4)
    * - C11
      - every change of bs: the NAND SR latch passes through q = qb = 1, every PMOS of the DAC
        muxes is on and vrefp shorts to vrefn
      - medium
      - a PMOS alone on vrefp and an NMOS alone on vrefn with one gate: q = qb = 1 turns on vrefp's devices only
      - own row dac_short (dac.short_ua <= 1 uA, y and yb tied and swept); dac_settle
-     - fixed: dac_short 0.21 uA and dac_settle 41.4 ns at worst (CI run at 21bdc98)
+     - fixed: dac_short 0.21 uA and dac_settle 41.4 ns at worst (CI run at 9908eb4)

@@ -156,6 +156,31 @@ class Int2Step(Step, unittest.TestCase):
     integrating_cap = "0.5p"
     doubled_cap = "1p"
 
+    # int2's window is no row: a ramp short of +-0.37 V a side gives the gain at the balanced
+    # output and the ramp's reach, and no gain_min_db read over part of the window
+    def assert_short_ramp(self, run, high, low=None):
+        self.assertEqual(run.returncode, 0, run.tail())
+        self.assertNotIn("gain_min_db", run.figures)
+        self.assertAlmostEqual(run.figures["gain_db"], 40.0, delta=self.tolerance_db)
+        self.assertLess(run.figures["ramp_high_v"], 0.37)
+        self.assertAlmostEqual(run.figures["ramp_high_v"], high, delta=0.03)
+        if low is not None:
+            self.assertAlmostEqual(run.figures["ramp_low_v"], low, delta=0.03)
+
+    # the stand-in clips at +0.3 V; the ramp starts from below -0.37 V
+    def test_window_clipped_output(self):
+        self.assert_short_ramp(self.run_deck(self.amplifier(100, limit=0.3)), 0.3)
+
+    def test_window_not_covered(self):
+        params = self.amplifier(100, high=10 ** 1.5, low=10 ** 1.5)
+        params.update(amplifier_knee=0.3, integrating_cap=self.doubled_cap)
+        self.assert_short_ramp(self.run_deck(params), 0.25, -0.25)
+
+    def test_ramp_reach_printed(self):
+        run = self.measured(self.amplifier(100))
+        self.assertGreater(run.figures["ramp_high_v"], 0.4)
+        self.assertLess(run.figures["ramp_low_v"], -0.4)
+
 
 def loop_gain(frequency, gm, ro, co, cl, cs, ci, pole, ron=10.0, hold=1e9):
     """phi2 return ratio of the network stand-in, T = gm(s) yf / (yo ys + yo yf + yf ys) a side: CS through

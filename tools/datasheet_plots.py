@@ -22,7 +22,9 @@ DPI = 110
 
 
 def records(bench, corner, mode, name):
-    path = RUN / "spec" / bench / f"{corner}_mode_{mode:.1f}" / name
+    # a whole run names the folder tt_mode_0, `signoff sim --at mode=0` tt_mode_0.0
+    folders = [RUN / "spec" / bench / f"{corner}_mode_{mode}{suffix}" for suffix in ("", ".0")]
+    path = next((f / name for f in folders if (f / name).is_file()), folders[0] / name)
     if not path.is_file():
         sys.exit(f"datasheet_plots: no {path}: run `signoff run signoff/botdelta.toml` first")
     return np.load(path)

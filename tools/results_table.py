@@ -39,12 +39,18 @@ def fmt(v):
     return str(int(v)) if v == int(v) and abs(v) < 1e6 else f"{v:.3g}"
 
 
+def run_logs(run, bench):
+    """A bench's logs: run.log of a deck's runs, command.log of a command bench's."""
+    folder = run / "spec" / bench
+    return sorted(list(folder.glob("*/run.log")) + list(folder.glob("*/command.log")))
+
+
 def from_logs(run, figure):
     """A row's values read from its bench's run logs, where values.csv has none (a row with a
     run that gave no value): {corner: [values]}, and the corners whose runs printed nothing."""
     bench, name = figure.split(".")
     got, empty = {}, set()
-    for log in sorted((run / "spec" / bench).glob("*/run.log")):
+    for log in run_logs(run, bench):
         corner = next(c for c in sorted(CORNERS, key=len, reverse=True)
                       if log.parent.name.startswith(c + "_") or log.parent.name == c)
         vals = [float(line.split("=")[1]) for line in log.read_text().splitlines()
@@ -167,7 +173,7 @@ def readme_table(commit, run, rows, values, status, pending):
 def log_figures(run, bench):
     """{(corner, mode): {figure: value}} from a bench's run logs."""
     out = {}
-    for log in sorted((run / "spec" / bench).glob("*/run.log")):
+    for log in run_logs(run, bench):
         folder = log.parent.name
         corner = next((c for c in sorted(CORNERS, key=len, reverse=True)
                        if folder == c or folder.startswith(c + "_")), None)

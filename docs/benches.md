@@ -37,6 +37,11 @@ side at about 10 mV a cycle. The output and the summing nodes are sampled at eac
 gain_db = 20 log10(-d vout / d vsum) between the two samples around the balanced output;
 gain_min_db is the least neighbour gain over +-0.37 V a side. The lines `sx vout vsum vcm` (a side,
 volts) are the s(x) table for the model. idd_ua is the block's supply current over cycles 30 to 40.
+int1_step stops with an error when the ramp does not reach both -0.37 and +0.37 V a side, since
+int1_window reads gain_min_db. int2_step, whose window no row judges (x2 stays within about +-0.27 V
+a side), prints ramp_low_v and ramp_high_v and then gain_min_db only when the ramp crossed the
+whole window; short of it, it prints no gain_min_db, and the model extends int2's s(x) table past
+the reach by its end slopes.
 
 ## int1_start, int2_start, int1_offset
 

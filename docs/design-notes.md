@@ -287,6 +287,15 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    eight at once). Fix: minutes = 90 for mod and model_match (the same modulator run) and 60 for
    the model's block runs, in signoff/botdelta.toml; the deck, its cycle counts and its tolerance
    are unchanged.
+14. **The model fault was judged an error, not a fail.** In the same CI run at 9908eb4, the fault
+   int2_group2_pmos_short (bd_int2's group 2 PMOS at L 0.4) stopped int2_step's ramp at -0.26 /
+   +0.19 V a side at fs_hot and -0.37 / +0.33 V at tt, and int2_step refused it (item 11's guard,
+   written for int1_window). The model bench then gave no value at three of five corners, and
+   signoff found no sndr_a item going from pass to fail. int2's window is no row, and x2 stays within
+   about +-0.27 V a side; int2_step now prints the ramp's reach and, short of +-0.37 V, no
+   gain_min_db, and the model extends its s(x) table by the end slopes, as it already did past
+   every table's ends. int1_step keeps the refusal. On the cells as built both ramps reach past
+   +-0.37 V at every corner, so no figure of the run at 9908eb4 moves.
 
 
 ## Crossings
