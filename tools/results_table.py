@@ -118,33 +118,38 @@ def cells_of(row, got, empty):
     return cells
 
 
-# where each figure comes from: a command bench's own kind, else the netlist signoff ran
-COMMAND_SOURCE = {
-    "model": "model, on block runs of the same corner",
-    "model_match": "model replay against transistors",
+# where each figure comes from: the netlist each bench's runs were given (its cells.spice), read
+# from the run folder; bd_int1 is extracted where its subcircuit holds the extractor's devices
+COMMAND_KIND = {
+    "model": "model, on block runs of {cells}",
+    "model_match": "model replay against transistors ({cells})",
     "decim": "RTL, Icarus",
     "decim_flow": "routed, OpenROAD",
 }
-def decks():
-    """{bench: deck text} of the configuration's deck benches."""
-    data = tomllib.loads(Path("signoff/botdelta.toml").read_text())
-    return {b["name"]: Path(b["deck"]).read_text() for b in data.get("bench", []) if "deck" in b}
 
 
-def source(row, netlists, deck_text):
-    """A deck bench that holds bd_int1 (alone or in bd_mod) runs its extracted netlist, unless
-    signoff says it ran the schematic."""
+def bench_cells(run, bench):
+    """'extracted bd_int1, schematic rest' and the like, from one run's cells.spice."""
+    netlists = sorted((run / "spec" / bench).glob("*/cells.spice"))
+    if not netlists:
+        return None
+    text = netlists[0].read_text()
+    cells = re.findall(r"^\.subckt (bd_\w+)", text, re.MULTILINE)
+    body = re.search(r"^\.subckt bd_int1 .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    # the extractor names devices X0, X1, ...; the hand-written cell names each one
+    extracted = bool(body and re.search(r"^X0 ", body.group(0), re.MULTILINE))
+    rest = [c for c in cells if c != "bd_int1"]
+    if "bd_int1" in cells and extracted:
+        return "extracted bd_int1" + (", schematic rest" if rest else "")
+    return "schematic" if cells else None
+
+
+def source(row, run):
     bench = row["figure"].split(".")[0]
-    if bench in COMMAND_SOURCE:
-        return COMMAND_SOURCE[bench]
-    ran = netlists.get(row["name"], set())
-    if not ran:
-        return "not run"
-    if ran == {"schematic"}:
-        return "schematic"
-    placed = re.search(r"^\s*x\S*\s[^*;]*\b(bd_int1|bd_mod)\s*$", deck_text.get(bench, ""),
-                       re.IGNORECASE | re.MULTILINE)
-    return "extracted bd_int1, schematic rest" if placed else "schematic"
+    cells = bench_cells(run, bench)
+    if bench in COMMAND_KIND:
+        return COMMAND_KIND[bench].format(cells=cells or "no cells")
+    return cells or "not run"
 
 
 def readme_table(commit, run, rows, values, status, pending):
@@ -211,7 +216,6 @@ BAND_HZ = {0: 10e3, 1: 500.0}
 
 
 def datasheet_tables(commit, rows, values, netlists, status, pending, run):
-    deck_text = decks()
     named = f"`signoff run signoff/botdelta.toml` at commit {commit}"
     results = [f"From {named}: spec/values.csv and report.json of that run. Each cell is the worst "
                f"value at that corner over the row's other parameters (the input, for the rows that "
@@ -226,7 +230,7 @@ def datasheet_tables(commit, rows, values, netlists, status, pending, run):
         for mode in modes:
             per = {c: vs for (c, m), vs in got.items() if m == mode}
             label = {None: "", 0: "A", 1: "B"}[mode]
-            results.append(f"| {name} | {label} | {source(row, netlists, deck_text)} | {limit_text(row)} | "
+            results.append(f"| {name} | {label} | {source(row, run)} | {limit_text(row)} | "
                            f"{row.get('unit', '')} | " + " | ".join(cells_of(row, per, set()))
                            + f" | {word} |")
 

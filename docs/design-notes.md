@@ -295,7 +295,11 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    about +-0.27 V a side; int2_step now prints the ramp's reach and, short of +-0.37 V, no
    gain_min_db, and the model extends its s(x) table by the end slopes, as it already did past
    every table's ends. int1_step keeps the refusal. On the cells as built both ramps reach past
-   +-0.37 V at every corner, so no figure of the run at 9908eb4 moves.
+   +-0.37 V at every corner, so no figure of the run at 9908eb4 moves. With the change, the faulty
+   cell's int2_step at fs_hot, Mode A reads 21.8 dB over a ramp of -0.26 / +0.19 V a side, and the
+   model gives sndr_db 63.9 dB (limit 66), peak at -8 dBFS (`signoff sim signoff/botdelta.toml
+   model --corner fs_hot --at mode=0` on a clone of cdadcd3 with the fault's patch applied; the
+   run without it gave 71.9 dB at 9908eb4).
 
 
 ## Crossings
