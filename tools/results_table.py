@@ -235,7 +235,7 @@ def datasheet_tables(commit, rows, values, netlists, status, pending, run):
                            + f" | {word} |")
 
     model = log_figures(run, "model")
-    parts = [f"From the model's run logs of {named} (spec/model/CORNER_mode_M/run.log); every figure "
+    parts = [f"From the model's run logs of {named} (spec/model/CORNER_mode_M/command.log); every figure "
              f"is the model's, on block runs of the same corner. The amplifier's noise is an "
              f"estimate from .noise about the held phi2 point (ngspice has no periodic noise "
              f"analysis).", "",
