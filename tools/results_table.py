@@ -156,7 +156,7 @@ def readme_table(commit, run, rows, values, status, pending):
     out = [BEGIN, "",
            f"From `signoff run signoff/botdelta.toml` at commit {commit} "
            f"(spec/values.csv and report.json of that run): bd_int1 extracted from its drawn layout "
-           f"(wiring capacitance) in every transistor bench, the other blocks from their SPICE "
+           f"(wiring capacitance) in every bench that holds it, the other blocks from their SPICE "
            f"netlists; the SNDR rows from the model on block runs of the same corner, the decim "
            f"rows from the RTL (Icarus) and the routed block (OpenROAD). Each cell is the worst value "
            f"at that corner over both modes (and both inputs where the row has them); a blank cell "
