@@ -5,9 +5,11 @@ mod: the botdelta modulator on transistors from a supply ramp, ones density, pow
 .param tramp = {20*tper}
 .param tcnt0 = {84*tper}
 .param tend = {tcnt0 + ncnt*tper + tper/4}
-* the latch regenerates within a few time steps: at reltol 1e-3 (and 3e-4 at sf_cold) the step,
-* not x2, decided some of them
-.options reltol=1e-4
+* forced time points across p1's rise
+.param tfs = 3.4n
+.param tfe = {tfs + 3.8n}
+.options reltol=1e-3
+.options klu
 
 * supply ramp; references, vcm and the input follow it, so no pin rises above vdd
 Vdd     vdd    0  PWL(0 0 {tramp} {vdd})
@@ -31,18 +33,64 @@ Bmode   mode   0  V = {mode}*v(vdd)
 Xmod    inp inn vrefp vrefn vcm clk mode bs vdd vss  bd_mod
 .include top/bd_mod.spice
 
+* the latch regenerates within a few time steps, so one step across p1's rise lets the step, not
+* x2, decide. Each source puts four time points 200 ps apart into every period, together every
+* 200 ps from tfs to tfe after clk starts to rise; the control block stops a run whose p1 rises
+* outside that window.
+Vfp1    fp1    0  PULSE(0 1 {tper/2 + tfs} 200p 200p 200p {tper})
+Vfp2    fp2    0  PULSE(0 1 {tper/2 + tfs + 800p} 200p 200p 200p {tper})
+Vfp3    fp3    0  PULSE(0 1 {tper/2 + tfs + 1.6n} 200p 200p 200p {tper})
+Vfp4    fp4    0  PULSE(0 1 {tper/2 + tfs + 2.4n} 200p 200p 200p {tper})
+Vfp5    fp5    0  PULSE(0 1 {tper/2 + tfs + 3.2n} 200p 200p 200p {tper})
+
 * steps per clock period, so Mode B costs what Mode A does
-.tran {tper/200} {tend} 0 {tper/100}
+.tran {tper/200} {tend} 0 {tper/25}
 .csparam tp = {tper}
 .csparam t0 = {tcnt0}
 .csparam ncnt = {ncnt}
 .csparam vsup = {vdd}
 .csparam vmid = {vcm}
 .csparam xdc = {xin}
+.csparam tw0 = {tfs}
+.csparam tw1 = {tfe}
 
 .control
 save v(bs) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) v(xmod.p1) i(vdd) v(vdd)
 run
+
+* p1's rise, 10 % to 90 % of the supply, inside the forced window in every cycle after the ramp
+let vlo = 0.1*vsup
+let vhi = 0.9*vsup
+let early = 1
+let late = -1
+let k = 20
+let kend = floor(t0/tp) + ncnt
+while k < kend
+  let tk = (k + 0.5)*tp
+  let tk0 = tk - 1e-9
+  let r10 = -99
+  let r90 = -99
+  meas tran r10 when v(xmod.p1)=$&vlo rise=1 td=$&tk0
+  meas tran r90 when v(xmod.p1)=$&vhi rise=1 td=$&tk0
+  if r10 < tk0 | r90 < tk0 | r90 > tk + tp/4
+    echo "Error: p1 did not rise in cycle $&k"
+    quit 1
+  end
+  if r10 - tk < early
+    let early = r10 - tk
+  end
+  if r90 - tk > late
+    let late = r90 - tk
+  end
+  let k = k + 1
+end
+let p1_rise_early_ns = early*1e9
+let p1_rise_late_ns = late*1e9
+print p1_rise_early_ns p1_rise_late_ns
+if early < tw0 | late > tw1
+  echo "Error: p1 rose outside the forced time points ($&tw0 to $&tw1 after clk)"
+  quit 1
+end
 
 * counted cycle k: phi2 from t0 + k tp, clk rises at t0 + (k + 1/2) tp, the comparator decides
 * on p1's rise after it
