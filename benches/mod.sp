@@ -86,9 +86,8 @@ while k < kend
 end
 let p1_rise_early_ns = early*1e9
 let p1_rise_late_ns = late*1e9
-print p1_rise_early_ns p1_rise_late_ns
 if early < tw0 | late > tw1
-  echo "Error: p1 rose outside the forced time points ($&tw0 to $&tw1 after clk)"
+  echo "Error: p1 rose from $&p1_rise_early_ns to $&p1_rise_late_ns ns after clk, outside the forced time points ($&tw0 to $&tw1)"
   quit 1
 end
 
@@ -163,6 +162,6 @@ let int1_vocm_mv = cm1*1e3
 let int2_vocm_mv = cm2*1e3
 let wrong_decisions = wrong
 echo "ones = $&ones of 256"
-print ones_err power_uw int1_vocm_mv int2_vocm_mv wrong_decisions
+print ones_err power_uw int1_vocm_mv int2_vocm_mv wrong_decisions p1_rise_early_ns p1_rise_late_ns
 .endc
 .end

@@ -381,13 +381,16 @@ class Modulator(Deck, unittest.TestCase):
     bench = "mod"
     standin = "mod_waveform.spice"
     target = "top/bd_mod.spice"
-    figures = ("ones_err", "power_uw", "int1_vocm_mv", "int2_vocm_mv", "wrong_decisions")
+    figures = ("ones_err", "power_uw", "int1_vocm_mv", "int2_vocm_mv", "wrong_decisions",
+               "p1_rise_early_ns", "p1_rise_late_ns")
 
-    def waveform(self, flips, smalls, ones_per_8, xin, cm1, cm2, power, clock_gain=1, clock_stop=1e6):
+    # p1 rises 0.1 to 0.9 ns after the line's delay (1 ns clock edge); 5 ns puts it mid-window
+    def waveform(self, flips, smalls, ones_per_8, xin, cm1, cm2, power, clock_gain=1, clock_stop=1e6,
+                 clock_delay=5e-9):
         flips = list(flips) + [-1] * (5 - len(flips))
         smalls = list(smalls) + [-1] * (2 - len(smalls))
         params = dict(period=PERIOD[0], xin=xin, ones_per_8=ones_per_8, supply_power=power,
-                      clock_gain=clock_gain, clock_stop=clock_stop)
+                      clock_gain=clock_gain, clock_stop=clock_stop, clock_delay=clock_delay)
         params.update(("flip_%d" % (i + 1), cycle) for i, cycle in enumerate(flips))
         params.update(("small_%d" % (i + 1), cycle) for i, cycle in enumerate(smalls))
         for name, (base, peak, cycle) in (("cm1", cm1), ("cm2", cm2)):
@@ -445,6 +448,19 @@ class Modulator(Deck, unittest.TestCase):
 
     def test_x2_nets_missing(self):
         self.refused(self.waveform(**self.case_a()), standin="mod_renamed.spice")
+
+    # the forced time points run from 3.4 to 7.2 ns after clk starts to rise
+    def test_p1_inside_forced_window(self):
+        for delay in (3.4e-9, 6.2e-9):
+            run = self.measured(self.waveform(**self.case_a(clock_delay=delay)))
+            self.assertAlmostEqual(run.figures["p1_rise_early_ns"], 1e9 * delay + 0.1, delta=0.05)
+            self.assertAlmostEqual(run.figures["p1_rise_late_ns"], 1e9 * delay + 0.9, delta=0.05)
+
+    def test_p1_rises_early(self):
+        self.refused(self.waveform(**self.case_a(clock_delay=3.2e-9)), "forced time points")
+
+    def test_p1_rises_late(self):
+        self.refused(self.waveform(**self.case_a(clock_delay=6.5e-9)), "forced time points")
 
 
 def listed_misses():

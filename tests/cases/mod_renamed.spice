@@ -1,13 +1,17 @@
 * stand-in for bd_mod (mod): mod_waveform.spice with x2p and x2n renamed x2a and x2b, nets the deck cannot find
 .subckt bd_mod inp inn vrefp vrefn vcm clk mode bs vdd vss
 
-* cycle n runs from n period to (n + 1) period; p1 follows clk (high in the second half) until clock_stop
+* cycle n runs from n period to (n + 1) period; p1 follows clk (high in the second half) by
+* clock_delay, through a matched line, until clock_stop
 BN      n      0      V = floor(time/({period}))
-BP1     p1     0      V = (time < ({clock_stop})*({period}) ? ({clock_gain})*v(clk) : 0)
+BCK     ckb    0      V = v(clk)
+TCK     ckb    0      ckd    0      Z0=50 TD={clock_delay}
+RCK     ckd    0      50
+BP1     p1     0      V = (time < ({clock_stop})*({period}) ? ({clock_gain})*v(ckd) : 0)
 
 * decisions: 1 in cycles with mod(n, 8) < ones_per_8; bs takes the decision of cycle m 2 ns after p1 rises.
 * n and m are node voltages, so every test on them keeps half a cycle of margin
-BM      m      0      V = floor((time - 2e-9)/({period}) - 0.5)
+BM      m      0      V = floor((time - 2e-9 - ({clock_delay}))/({period}) - 0.5)
 BD      d      0      V = (v(n) - 8*floor((v(n) + 0.5)/8) < ({ones_per_8}) - 0.5 ? 1 : 0)
 BDM     dm     0      V = (v(m) - 8*floor((v(m) + 0.5)/8) < ({ones_per_8}) - 0.5 ? 1 : 0)
 BBS     bs     0      V = v(vdd)*v(dm)
