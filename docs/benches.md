@@ -25,9 +25,14 @@ and the input follow the ramp, so no pin rises above vdd. After 64 more cycles, 
 | power_uw | mean VDD power over the counted cycles (references, input and clock sources excluded) |
 | int1_vocm_mv, int2_vocm_mv | worst abs(output CM - vcm) of each integrator at each counted phi2 end |
 | wrong_decisions | decisions against the sign of x2 at clk's rise, where abs(x2) > 5 mV |
+| p1_rise_early_ns, p1_rise_late_ns | earliest 10 % and latest 90 % crossing of p1's rise after clk's, every cycle after the ramp |
 
-The latch regenerates within a few time steps, so at the default reltol the step, not x2, decided
-819 of 5100 decisions in an earlier CI run. The deck runs at reltol = 1e-4.
+The latch regenerates within a few time steps, so a step that spans p1's rise lets the step, not
+x2, decide (819 of 5100 decisions in an earlier CI run at the default reltol). Five dummy pulse
+sources force a time point every 200 ps from 3.4 to 7.2 ns after clk starts to rise, in every
+cycle, and the deck runs at reltol = 1e-3 with a maximum step of tper/25 and KLU. It stops with an
+error when p1's rise (10 % to 90 % of the supply) leaves that window in any cycle after the ramp,
+and prints the earliest and latest rise as p1_rise_early_ns and p1_rise_late_ns.
 
 ## int1_step, int2_step
 
