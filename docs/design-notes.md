@@ -13,11 +13,13 @@ numbered here (three recorded attempts before a row may be called out of reach).
 1. **Window gain at L = 2 um.** The plan's input NMOS near L = 2 um gave about 35 dB at the edge of
    the +-0.37 V a side window at tt in a DC sweep of the first cut (uncommitted first cut, hand
    sweep; the sweep itself is not kept): at 0.4 V of Vds the lvt devices are DIBL-limited, not
-   Early-limited. Fix: the inverter devices at L = 8 um (group 2) and L = 12 um (group 1), with
-   header and footer dropping little so that each inverter device keeps about 0.4 V of Vds at the
-   window's edge. int1_step at tt then gave gain_db 46.7 / 46.5 dB and gain_min_db 42.3 / 41.2 dB
-   (Mode A / Mode B; `signoff sim signoff/botdelta.toml int1_step --corner tt` on the first cut
-   recovered in commit 54574e8).
+   Early-limited. Fix: longer inverter devices, with header and footer dropping little so that
+   each inverter device keeps about 0.4 V of Vds at the window's edge. The first cut then had its
+   lvt inverter devices at L = 12 um (group 1) and L = 8 um (group 2). int1_step at tt gave
+   gain_db 46.7 / 46.5 dB and gain_min_db 42.3 / 41.2 dB (Mode A / Mode B; `signoff sim
+   signoff/botdelta.toml int1_step --corner tt` on the first cut recovered in commit 54574e8).
+   The cell as built (item 8) has regular-Vt NMOS at L = 16.8 um (group 1) and L = 8 um (group 2)
+   and lvt PMOS at L = 4 um in both groups.
 2. **Off fingers load the output in Mode B.** With group 2's header and footer off, its inverter
    gates still sit at 0.9 V, so its devices conduct from the output into the floating header or
    footer node and load the differential output. Fix: group 2's drains reach outp/outn through
@@ -27,29 +29,31 @@ numbered here (three recorded attempts before a row may be called out of reach).
    reference Y, sized for Mode B's current (about 0.15 uA), did not settle Y onto the refresh
    capacitors in Mode A's 190 ns phi1 and left about 13 mV of output CM error (a first-cut run
    of the earlier session, recorded in the cell's comment; the run itself is not kept). Fix: a second
-   finger of the auxiliary inverter, on in Mode A only (about 1 uA).
+   finger of the auxiliary inverter, on in Mode A only (about 1 uA as first sized). Item 13 raised
+   its NMOS's W/L five times, and the cell's comment now gives 2.9 uA at tt. That agrees with
+   the 3.6 uW rise of power_a that item 13 records.
 
-4. **R2: linear settling at tt, Mode A (int1_settle 1.67 % against 0.1 %).** After about 60 ns
-   of slewing the error falls with tau near 36 ns against a 190 ns phi2: about 50 uS a side into
-   about 1.4 pF, at 15.3 uA; the L = 8 and 12 um devices give little gm per uA. Mode B misses
-   narrowly (0.109 %, tau near 243 ns against 1.95 us). Open (signoff/pending): more gm per uA
-   (wider devices at the same current, toward weak inversion), more current within the 80 uW
-   budget, or less output load. (int1_settle: run 48ff9a3; tau and current from a diagnostic copy
-   of the deck on 11b1aa9.)
-5. **R2: the tail current collapses at the cold corners.** Supply current per block falls from
-   15.3 uA (tt) to 2.8 uA (ss_cold) and 1.76 uA (sf_cold) in Mode A, 2.07 uA to 0.41 / 0.27 uA in
-   Mode B, against R2's floor of 8 uA / 0.8 uA at the weakest corner: at ss_cold the header node
-   sits at 1.687 V (header fully on) and the weak lvt PMOS at its 0.9 V trip point sets the
-   current. int1_settle reads 56.9 / 29.7 % (ss_cold) and 91.2 / 64.9 % (sf_cold); the loop's tau
-   is 97 ns (ss_cold) and 155 ns (sf_cold) in Mode A. The modulator still counts the right ones
-   density there (mod at ss_cold and sf_cold, 0.012 and 0.023). Cause: the PMOS is sized to trip at
-   0.9 V with the header starving it at tt, not for R2's current at 1.7 V, -40 C. Open: size the
-   PMOS (W/L) for 8 uA at sf_cold and ss_cold with the header fully on, and let the header starve
-   it at tt and the hot corners (architecture.md, Common mode). (int1_settle and the modulator's
-   ones density: run 48ff9a3 gives 56.9 / 29.7 %, 91.2 / 64.9 %, and 0.0156 / 0.0195 at ss_cold /
-   sf_cold; the 0.012 / 0.023 above are bench runs on 11b1aa9, before the clock change. Currents
-   and the header node from a diagnostic copy of int1_settle on 11b1aa9; tau from int1_loop's
-   crossing, bench runs on 11b1aa9.)
+4. **R2: linear settling at tt, Mode A (int1_settle 1.67 % against 0.1 %).** After about 60 ns of
+   slewing the error falls with tau near 36 ns against a 190 ns phi2: about 50 uS a side into about
+   1.4 pF, at 15.3 uA; the first cut's lvt devices at L = 8 and 12 um give little gm per uA. Mode B
+   misses narrowly (0.109 %, tau near 243 ns against 1.95 us). Open (signoff/pending): more gm per
+   uA (wider devices at the same current, toward weak inversion), more current within the 80 uW
+   budget, or less output load. (int1_settle: run 48ff9a3; tau and current from a diagnostic copy of
+   the deck on 11b1aa9.)
+5. **R2: the tail current collapses at the cold corners.** Supply current per block falls from 15.3
+   uA (tt) to 2.8 uA (ss_cold) and 1.76 uA (sf_cold) in Mode A, 2.07 uA to 0.41 / 0.27 uA in Mode B,
+   against R2's floor of 8 uA / 0.8 uA at the weakest corner: at ss_cold the header node sits at
+   1.687 V (header fully on) and the weak lvt PMOS at its 0.9 V trip point sets the current.
+   int1_settle reads 56.9 / 29.7 % (ss_cold) and 91.2 / 64.9 % (sf_cold); the loop's tau is 97 ns
+   (ss_cold) and 155 ns (sf_cold) in Mode A. The modulator still counts the right ones density there
+   (mod at ss_cold and sf_cold, 0.012 and 0.023). Cause: the PMOS is sized to trip at 0.9 V with the
+   header starving it at tt, not for R2's current at 1.7 V, -40 C. Open: size the PMOS (W/L) for 8
+   uA at sf_cold and ss_cold with the header fully on, and let the header starve it at tt and the
+   hot corners (botdelta architecture, "Blocks, ports and budgets", Common mode). (int1_settle and
+   the modulator's ones density: run 48ff9a3 gives 56.9 / 29.7 %, 91.2 / 64.9 %, and 0.0156 / 0.0195
+   at ss_cold / sf_cold; the 0.012 / 0.023 above are bench runs on 11b1aa9, before the clock change.
+   Currents and the header node from a diagnostic copy of int1_settle on 11b1aa9; tau from
+   int1_loop's crossing, bench runs on 11b1aa9.)
 6. **R3: output CM at fs_hot, Mode B.** int1's output CM sits 53 mV above vcm in the loop bench
    (inputs at vcm; int1_loop's vocm_v 0.953 V) and up to 54.7 mV off in the modulator (mod at
    fs_hot, Mode B), against 30 mV (both run 48ff9a3).
@@ -144,11 +148,12 @@ Layout figures: `signoff run signoff/bd_int1.toml` on copies of the project with
 
 1. **Gain at L = 2 um.** L = 2 um gave 39 to 41 dB in DC sweeps of the first cut (earlier session,
    recorded in the cell's comment; the sweeps are not kept). Fix: L = 3 um;
-   int2_step at tt then gave gain_db 44.1 / 43.5 dB (Mode A / Mode B; run 48ff9a3).
+   int2_step at tt then gave gain_db 44.1 / 43.5 dB (Mode A / Mode B; run 48ff9a3). Item 4 later
+   set the inverter NMOS at L = 6 um and the PMOS at L = 4 um, as built.
 2. **Mode B at the hot corners: leakage onto vctl (C2).** int2_start printed 9999 at ff_hot and
    fs_hot in Mode B, int2_loop's held operating point moved 86 and 58 mV there, and the modulator's
-   int2_vocm read 108 mV at ff_hot, Mode B (run 48ff9a3). The mode switch XGHP (off in Mode B)
-   leaked 8.4 nA onto vctl, which 2 x 25 fF of refresh capacitance restores once in a 3.9 us cycle,
+   int2_vocm read 108 mV at ff_hot, Mode B (run 48ff9a3). The old cell's mode switch XGHP (off in
+   Mode B) leaked 8.4 nA onto vctl, which 2 x 25 fF of refresh capacitance restores once in a 3.9 us cycle,
    and the CMFB's reference integrator saturated. Fix: the six mode switches on vctl are gone.
    Group 2's header and footer gates stay on vctl, and Mode B cuts group 2 with switches in series
    with its header and footer in the supply path, so nothing switched touches vctl. int2_vocm at
