@@ -1,16 +1,27 @@
 # botdelta
 
 botdelta is a second-order, single-bit, switched-capacitor delta-sigma ADC channel for a SKY130
-microcontroller. Two fully differential integrators, each a pair of current-starved
-low-threshold inverters whose header and footer gates an integrating switched-capacitor
-common-mode feedback drives (no bias network), form a CIFB loop (a1 = a2 = 1, c1 = 0.2,
-c2 = 0.4) with a StrongARM quantizer, a one-bit reference DAC and a two-phase non-overlapping
-clock generator. Mode A samples at 2.56 MHz (OSR 128, 10 kHz band); Mode B samples at 256 kHz
-(OSR 256, 500 Hz band) with the integrators narrowed by the mode pin. References 1.3 V and 0.5 V
-give +-0.8 V differential full scale around a 0.9 V common mode; supply 1.7 to 1.9 V, -40 to
-85 C. A sinc3 decimator in SystemVerilog (rtl/bd_sinc3.sv, ratio 128 or 256 by the mode pin,
-26-bit words at +-2^24 full scale) follows. A Python model of the charge equations (model/), on
-block runs made at each corner, carries the SNDR rows. The datasheet is docs/datasheet.md.
+microcontroller. Two fully differential inverter-based integrators, a StrongARM quantizer, a
+one-bit reference DAC and a two-phase non-overlapping clock generator form a CIFB loop
+(a1 = a2 = 1, c1 = 0.2, c2 = 0.4).
+
+Each integrator's amplifier is a pair of inverters, one a half, in two finger groups. The two halves
+of a group share one header and one footer, so the amplifier is a complementary differential pair
+with tail devices rather than two pseudo-differential inverters. An integrating switched-capacitor
+common-mode feedback drives the header and footer gates (vctl), and neither integrator needs a bias
+network. In bd_int1 the inverter NMOS and the headers are regular-Vt (nfet_01v8, pfet_01v8), and the
+inverter PMOS and the footers are lvt. In bd_int2 the inverters, headers and footers are all lvt.
+The specification describes pseudo-differential nfet_01v8_lvt and pfet_01v8_lvt inverters.
+doc/design_review.rst lists each departure from its description with the reason and the run that
+supports it.
+
+Mode A samples at 2.56 MHz (OSR 128, 10 kHz band). Mode B samples at 256 kHz (OSR 256, 500 Hz
+band), and the mode pin cuts the larger finger group of each integrator from its supply and its
+outputs. References of 1.3 V and 0.5 V give +-0.8 V differential full scale around a 0.9 V common
+mode. The supply is 1.7 to 1.9 V and the temperature -40 to 85 C. A sinc3 decimator in
+SystemVerilog follows (rtl/bd_sinc3.sv, ratio 128 or 256 by the mode pin, 26-bit words at +-2^24
+full scale). A Python model of the charge equations (model/), on block runs made at each corner,
+gives the SNDR rows. The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -31,12 +42,12 @@ block runs made at each corner, carries the SNDR rows. The datasheet is docs/dat
 
 | block | file | what it is |
 |---|---|---|
-| bd_int1 | cells/bd_int1.spice, layout/bd_int1.tcl | first integrator: CS1 1 pF, CI1 5 pF (0.5 pF MIM units in a common-centroid array with dummies), inverters whose regular-Vt NMOS set the current and whose lvt PMOS carry sf_cold's, two finger groups (Mode B keeps one, the other cut in its supply path), integrating SC-CMFB with an auto-zeroed reference integrator; drawn in Magic Tcl and simulated extracted |
-| bd_int2 | cells/bd_int2.spice | second integrator: CS2 0.2 pF, CI2 0.5 pF (0.1 pF units), same topology, lvt header and footer at long L |
+| bd_int1 | cells/bd_int1.spice, layout/bd_int1.tcl | First integrator. CS1 1 pF and CI1 5 pF from 0.5 pF MIM units in a common-centroid array with dummies. Regular-Vt inverter NMOS set the current, and lvt inverter PMOS are sized for sf_cold's. Each finger group has a regular-Vt header and an lvt footer shared by the halves. Mode B keeps group 1 and cuts group 2 in its supply path. The SC-CMFB integrates against an auto-zeroed reference inverter. Drawn in Magic Tcl and simulated extracted. |
+| bd_int2 | cells/bd_int2.spice | Second integrator. CS2 0.2 pF and CI2 0.5 pF from 0.1 pF units. bd_int1's topology with lvt inverters and lvt headers and footers at long L. |
 | bd_cmp | cells/bd_cmp.spice | StrongARM latch and NAND SR latch; bs = 1 when x2p > x2n |
-| bd_dac | cells/bd_dac.spice | one-bit reference DAC: d1p = bs ? vrefp : vrefn, d1n the other, d2p/d2n the same; a PMOS alone on vrefp and an NMOS alone on vrefn, so the muxes break before they make |
+| bd_dac | cells/bd_dac.spice | one-bit reference DAC: d1p = bs ? vrefp : vrefn, d1n the other, d2p/d2n the same. Each mux is a PMOS alone on vrefp and an NMOS alone on vrefn, not a transmission gate, so it breaks before it makes. |
 | bd_clkgen | cells/bd_clkgen.spice | cross-coupled NOR non-overlap generator with delayed bottom-plate phases |
-| bd_mod | top/bd_mod.spice | the modulator: the five blocks and estimated wire loads |
+| bd_mod | top/bd_mod.spice | the modulator: the five blocks and estimated wire loads on x1, x2, d1 and d2 |
 
 ## Results
 
@@ -84,44 +95,74 @@ From `signoff run signoff/botdelta.toml` at commit 9908eb4 (spec/values.csv and 
 
 <!-- /RESULTS -->
 
-In short (same run): the modulator counts the right ones density at every corner in both modes
-(worst 0.0039, limit 0.03), with no decision against the sign of x2, and draws 39.8 uW in Mode A
-and 4.55 uW in Mode B at tt (limits 80 and, stretch, 10 uW). Both integrators hold gain (int1
-45.0 dB, int2 42.2 dB at worst), phase margin, start-up (also with vcm arriving late) and output
-common mode (20.7 mV at worst, limit 30) at the five corners; first-amplifier offset sigma is 0.47
-/ 1.52 mV (Mode A / B, 30 samples, extracted). The model, on block runs of the same corner, gives
-a peak SNDR of 79.9 / 85.3 dB at tt (Mode A / B) and 71.9 / 77.8 dB at fs_hot, the lowest (limits
-66 and 72, Mode A stretch 70), and follows the transistor x1 within 0.28 % / 0.18 % rms of its
-swing (limit 5 %). bd_sinc3 gives the model's words in both modes (0 mismatches), no unknown output
-after reset, and routes with no DRC or antenna violation and 193 ns setup and 0.26 ns hold slack
-at the slow and fast corners. Three rows stay open on the extracted bd_int1: ci1_cs1_ratio (0.61 %
-at tt, 1.08 % at fs_hot, limit 0.3 %), int1_window (9.5 dB at fs_hot and 18.7 dB at ff_hot, limit
-40) and int1_settle (0.43 % at ss_cold, Mode A, limit 0.1 %), each after three recorded attempts.
-The faults: clk_feedback_min_length was caught by clk_gap and sinc3_shift_in_mode_b by
-decim_bench in this run, and mim_top_via2_missing by LVS in signoff/bd_int1.toml, whose run ended
-SIGNOFF PASS. int2_group2_pmos_short was not caught in this run: int2_step refused the faulty
-amplifier's short ramp, so sndr_a gave no value rather than a failing one, and the run ended
-SIGNOFF FAIL on that fault alone. int2_step was changed at cdadcd3 (docs/design-notes.md, Benches
-14); the ramps of the cells as built cross the whole window, so no figure above moves, and with
-the change the faulty cell's model run at fs_hot, Mode A gives sndr_a 63.9 dB (limit 66; one
-`signoff sim` run on a clone of cdadcd3 with the patch applied). Open rows,
-with their causes and best figures: signoff/pending and docs/design-notes.md; the design review's
-findings and what guards each: doc/design_review.rst. The datasheet (docs/datasheet.md) gives the
-channel's pins, conditions, every row by mode and source, the model's noise parts and the figures
-of merit.
+### Summary
+
+The figures below come from the run that made the results table (`signoff run
+signoff/botdelta.toml` at commit 9908eb4). Each is the worst over the corners and modes in its
+row. "Transistors" means bd_int1 extracted and the other blocks from their SPICE netlists.
+
+| figure | value | limit | where | source | status |
+|---|---|---|---|---|---|
+| ones density error | 0.0039 | 0.03 | every corner, both modes, xin = -0.5 and +0.5 | transistors | met |
+| decisions against the sign of x2 | 0 | 0 | every corner, both modes, both inputs | transistors | met |
+| supply power, Mode A | 39.8 uW | 80 uW | tt | transistors | met |
+| supply power, Mode B | 4.55 uW | 10 uW (stretch) | tt | transistors | met |
+| int1 gain | 45.0 dB | 40 dB | fs_hot, Mode A | extracted bd_int1 | met |
+| int2 gain | 42.2 dB | 40 dB | sf_cold, Mode A | schematic | met |
+| int1 / int2 phase margin | 77.8 / 85.0 deg | 60 deg | ss_cold / ff_hot, Mode A | extracted bd_int1 / schematic | met |
+| int1 / int2 start-up | 40 / 36 cycles | 64 cycles | every corner / ss_cold, Mode A | extracted bd_int1 / schematic | met |
+| int1 / int2 start-up, vcm 5 cycles late | 51 / 52 cycles | 64 cycles | ss_cold / fs_hot, Mode A | extracted bd_int1 / schematic | met |
+| int1 / int2 output common mode off vcm | 20.7 / 20.1 mV | 30 mV | fs_hot, Mode A | transistors | met |
+| first-amplifier offset sigma | 0.47 / 1.52 mV | 4 mV | tt, Mode A / Mode B, 30 samples | extracted bd_int1 | met |
+| peak SNDR, Mode A | 79.9 dB (tt), 71.9 dB (fs_hot, lowest) | 66 dB (stretch 70 dB) | every corner | model | met |
+| peak SNDR, Mode B | 85.3 dB (tt), 77.8 dB (fs_hot, lowest) | 72 dB | every corner | model | met |
+| model against transistor x1, rms of its swing | 0.28 / 0.18 % | 5 % | tt, Mode A / Mode B | model replay against transistors | met |
+| decimator words against the model | 0 mismatches | 0 | both modes | RTL, Icarus | met |
+| unknown outputs after reset | 0 | 0 | | RTL, Icarus | met |
+| routing DRC / antenna violations | 0 / 0 | 0 | the routed block | routed, OpenROAD | met |
+| setup / hold slack | 193 / 0.26 ns | 0 ns | slow / fast corner, 5 % derate | routed, OpenROAD | met |
+| CI1/CS1 ratio error | 0.61 % (tt), 1.08 % (fs_hot) | 0.3 % | every corner | extracted bd_int1 | open |
+| int1 least gain over +-0.37 V a side (int1_window) | 9.5 dB (fs_hot), 18.7 dB (ff_hot) | 40 dB | Mode A | extracted bd_int1 | open |
+| int1 charge unsettled at phi2's end (int1_settle) | 0.43 % | 0.1 % | ss_cold, Mode A | extracted bd_int1, schematic rest | open |
+
+The three open rows stay on signoff/pending with their best figures, each after three recorded
+attempts (docs/design-notes.md). Their shared cause and the planned change of the first
+integrator are in doc/design_review.rst (E5), beside every other finding of the design reviews
+and what covers it.
+
+Each planted fault is a patch that signoff applies to a copy of the project, and the check named
+beside it must then fail.
+
+| fault | in | must fail | in the run at 9908eb4 |
+|---|---|---|---|
+| clk_feedback_min_length | bd_clkgen | clk_gap | caught |
+| sinc3_shift_in_mode_b | bd_sinc3 | decim_bench | caught |
+| mim_top_via2_missing | bd_int1's layout | LVS (signoff/bd_int1.toml) | caught |
+| int2_group2_pmos_short | bd_int2 | sndr_a | not caught |
+
+signoff/bd_int1.toml ended SIGNOFF PASS in that run. signoff/botdelta.toml ended SIGNOFF FAIL on
+int2_group2_pmos_short alone, because int2_step refused the faulty amplifier's short ramp and
+sndr_a gave no value rather than a failing one. int2_step was changed at cdadcd3
+(docs/design-notes.md, Benches 14). The ramps of the cells as built cross the whole window, so no
+figure above moves. With the change, the faulty cell's model run at fs_hot, Mode A gives sndr_a
+63.9 dB against the limit of 66 dB (one `signoff sim` run on a clone of cdadcd3 with the fault's
+patch applied).
+
+The datasheet (docs/datasheet.md) gives the channel's pins, conditions, every row by mode and
+source, the model's noise parts and the figures of merit.
 
 ## Two commands for a fresh machine
 
 ```
 make run     # the main job: the modulator at typical, both modes, xin = -0.5 and +0.5
-make test    # the layout, then every configuration in signoff/ through `signoff run`, whole; then signoff/pending
+make test    # the layout, the short tests (make unit), every configuration in signoff/ through `signoff run`, whole, then signoff/pending
 ```
 
-`make run` prints ones_err, power_uw and the output common modes of both integrators
-(int1_vocm_mv, int2_vocm_mv) for each mode and input. `make test` is what CI (.ci/run) calls;
-`make install` (called by CI) installs what the project uses. After a whole run, `make datasheet COMMIT=<commit>`
-rewrites the results tables here and in docs/datasheet.md and the datasheet's curves from
-build/signoff/botdelta.
+Both build bd_int1's layout first. `make run` prints ones_err, power_uw, wrong_decisions and the
+output common modes of both integrators (int1_vocm_mv, int2_vocm_mv) for each mode and input.
+`make test` is what CI (.ci/run) calls, after `make install`, which installs what the project
+uses. After a whole run, `make datasheet COMMIT=<commit>` rewrites the results tables here and in
+docs/datasheet.md and the datasheet's curves from build/signoff/botdelta.
 
 CI (.ci/run: `make install`, then `make test`) took 6267 s (104 minutes) on this machine's 8
 logical CPUs, measured from the start and end of `HOME=$(mktemp -d) CI=true bash .ci/run` on a
@@ -136,7 +177,7 @@ fault int2_group2_pmos_short alone (above); the results table is made from it.
   every row of the specification at the corners the locked limits give. Its last line is the
   verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that all that failed is on the
   pending list, signoff/pending.
-- ngspice (45), Magic, Netgen, KLayout (its Python module for the layout plot), the SKY130 kit
+- ngspice 45 (built with the KLU solver), Magic, Netgen, KLayout (its Python module for the layout plot), the SKY130 kit
   under PDK_ROOT (sky130A, sky130_fd_pr models), GNU make; `patch`, `rsync` and `time` from Debian.
 - Icarus Verilog (iverilog, vvp) for the decimator's bench and reset test; OpenROAD, Yosys (with
   its built-in slang frontend) and the OpenROAD flow scripts under FLOW_HOME (sky130hd) for its
@@ -162,5 +203,5 @@ for the rest, failing loudly when one is absent.
 | tests/ | unit tests (`make unit`): the model's and the benches' own measurements on inputs of known answer (tests/cases/), the decks on stand-ins; misses.txt lists cases that fail and stay in |
 | tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs): a clock slip in bd_clkgen, a missing via in bd_int1's layout, a short PMOS in bd_int2 (caught by the model's sndr_a), a swapped shift in bd_sinc3 |
 | docs/ | datasheet.md and its curves (datasheet_*.png), design-notes.md (design failures, cause and fix, attempts), benches.md (each bench's method), records.md (the model's long records, `make records`), bd_int1_layout.png |
-| doc/ | design_review.rst (the design reviews' findings, their fixes and what covers each) |
+| doc/ | design_review.rst (the design reviews' findings, their fixes and what covers each; the departures from the specification's circuit) |
 | tools/ | install.sh (make install), results_table.py (writes the results tables here and in the datasheet from a run), datasheet_plots.py (the datasheet's curves from a run) |
