@@ -155,7 +155,7 @@ source, the model's noise parts and the figures of merit.
 
 ```
 make run     # the main job: the modulator at typical, both modes, xin = -0.5 and +0.5
-make test    # the layout, the short tests (make unit), every configuration in signoff/ through `signoff run`, whole, then signoff/pending
+make test    # the layout, the short tests, each configuration in signoff/ by `signoff run`, whole, then signoff/pending
 ```
 
 Both build bd_int1's layout first. `make run` prints ones_err, power_uw, wrong_decisions and the
@@ -173,15 +173,17 @@ fault int2_group2_pmos_short alone (above); the results table is made from it.
 
 ## Tools the project needs
 
-- `signoff`, the project's sign-off command (on this machine's PATH; `signoff help`). It judges
+- `signoff`, the project's sign-off command (on this machine's PATH, `signoff help`). It judges
   every row of the specification at the corners the locked limits give. Its last line is the
-  verdict, and only SIGNOFF PASS is signed off: SIGNOFF OPEN means that all that failed is on the
+  verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the
   pending list, signoff/pending.
-- ngspice 45 (built with the KLU solver), Magic, Netgen, KLayout (its Python module for the layout plot), the SKY130 kit
-  under PDK_ROOT (sky130A, sky130_fd_pr models), GNU make; `patch`, `rsync` and `time` from Debian.
-- Icarus Verilog (iverilog, vvp) for the decimator's bench and reset test; OpenROAD, Yosys (with
-  its built-in slang frontend) and the OpenROAD flow scripts under FLOW_HOME (sky130hd) for its
-  flow.
+- ngspice 45 (built with the KLU solver), Magic, Netgen and KLayout (its Python module draws the
+  layout plot).
+- The SKY130 kit under PDK_ROOT (sky130A, sky130_fd_pr models).
+- GNU make, and `patch`, `rsync` and `time` from Debian.
+- Icarus Verilog (iverilog, vvp) for the decimator's bench and reset test.
+- OpenROAD, Yosys (with its built-in slang frontend) and the OpenROAD flow scripts under FLOW_HOME
+  (sky130hd) for the decimator's flow.
 - Python 3 with numpy and scipy (the model) and matplotlib (the datasheet's curves), from PyPI.
 
 tools/install.sh (`make install`) installs the Debian and Python packages where missing and checks

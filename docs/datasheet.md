@@ -2,10 +2,11 @@
 
 botdelta is a second-order, single-bit, switched-capacitor delta-sigma ADC channel for a SKY130
 microcontroller. A differential input of +-0.8 V full scale around 0.9 V goes through two
-fully differential inverter-based integrators (current-starved low-threshold inverters whose
-header and footer a switched-capacitor common-mode feedback drives, so there is no bias network)
-in a CIFB loop (a1 = a2 = 1, c1 = 0.2, c2 = 0.4), a StrongARM quantizer and a one-bit reference DAC,
-to a bitstream; a sinc3 decimator in SystemVerilog turns the bitstream into 26-bit words.
+fully differential inverter-based integrators in a CIFB loop (a1 = a2 = 1, c1 = 0.2, c2 = 0.4), a
+StrongARM quantizer and a one-bit reference DAC to a bitstream. A sinc3 decimator in
+SystemVerilog turns the bitstream into 26-bit words. The two halves of each integrator share a
+header and a footer, whose gates a switched-capacitor common-mode feedback drives, so there is no
+bias network (Integrators, below).
 
 | | Mode A (mode = 0) | Mode B (mode = 1) |
 |---|---|---|
@@ -13,7 +14,7 @@ to a bitstream; a sinc3 decimator in SystemVerilog turns the bitstream into 26-b
 | oversampling ratio, decimation ratio | 128 | 256 |
 | signal band | 10 kHz | 500 Hz |
 | word rate | 20 kS/s | 1 kS/s |
-| integrators | both finger groups on | one finger group, headers narrowed |
+| integrators | both finger groups on | group 1 on, group 2 cut from the supply and the outputs |
 
 Every figure in this datasheet names the run that made it and whether it comes from the model,
 the schematic, the extracted layout of bd_int1, the RTL or the routed decimator. The tables
@@ -45,6 +46,57 @@ with clk high (phi1), CS1 samples the input and CS2 samples x1; the comparator d
 rise; with clk low (phi2), the CS bottom plates go to the DAC's levels and both integrators
 integrate. bs changes only after clk rises, and bd_sinc3 registers it on clk's rising edge, so a
 word's newest bit is the decision of four edges before.
+
+## Integrators
+
+Each integrator samples its input on CS in phi1 and integrates CS/CI (in - d) onto CI in phi2,
+with bottom-plate sampling through lvt transmission gates. Its amplifier is a pair of inverters
+whose gates sit on the summing nodes (sp, sn), in two finger groups. The two halves of a group
+share one header (a PMOS from vdd) and one footer (an NMOS to vss), so each group is a
+complementary differential pair with tail devices. vctl drives every header and footer gate.
+Coupling capacitors from outp and outn move vctl within the phase. Refresh capacitors, charged
+between vcm and a reference Y in phi1, are placed between the outputs and vctl in phi2, which
+moves vctl toward Y plus the output common-mode error. Y is the output of an auto-zeroed
+switched-capacitor integrator of that error, built on one inverter.
+
+In Mode B (mode = 1) a PMOS above group 2's header and an NMOS below its footer turn off, so group
+2 draws no current, and transmission gates between group 2's drains and the outputs open. No
+device switched by the mode pin touches vctl. In bd_int1 the mode pin also turns off the second
+finger of the common-mode reference inverter.
+
+Devices, one half unless marked shared (W and L in um, from cells/bd_int1.spice and
+cells/bd_int2.spice):
+
+| part | bd_int1 | bd_int2 |
+|---|---|---|
+| inverter NMOS, group 1 | nfet_01v8 (regular Vt), W 1, L 16.8 | nfet_01v8_lvt, W 0.42, L 6 |
+| inverter PMOS, group 1 | pfet_01v8_lvt, W 15.4, L 4 | pfet_01v8_lvt, W 2, L 4 |
+| header, group 1, shared | pfet_01v8 (regular Vt), W 5.6, L 0.25 | pfet_01v8_lvt, W 0.42, L 12 |
+| footer, group 1, shared | nfet_01v8_lvt, W 5.6, L 0.5 | nfet_01v8_lvt, W 0.42, L 12 |
+| inverter NMOS, group 2 | nfet_01v8 (regular Vt), W 3, L 8 | nfet_01v8_lvt, W 2.52, L 6 |
+| inverter PMOS, group 2 | pfet_01v8_lvt, 5 fingers of W 19.8, L 4 | pfet_01v8_lvt, W 12, L 4 |
+| header, group 2, shared | pfet_01v8 (regular Vt), 2 fingers of W 18, L 0.25 | pfet_01v8_lvt, W 0.42, L 1 |
+| footer, group 2, shared | nfet_01v8_lvt, 2 fingers of W 18, L 0.5 | nfet_01v8_lvt, W 0.42, L 1 |
+| group 2 supply switches, shared | pfet_01v8 W 4 and nfet_01v8 W 2, L 0.15 | pfet_01v8 W 2 and nfet_01v8 W 1, L 0.15 |
+| group 2 output gates | nfet_01v8 W 2 and pfet_01v8 W 4, L 0.15 | nfet_01v8 W 0.42 and pfet_01v8 W 0.84, L 0.15 |
+| common-mode reference inverter, shared | pfet_01v8 W 2, L 0.5 and nfet_01v8 W 0.42, L 16.8, with a Mode A finger of pfet_01v8 W 8, L 0.5 and nfet_01v8 W 1, L 2 | pfet_01v8 W 0.42, L 12 and nfet_01v8_lvt W 0.42, L 16 |
+| sampling switches | nfet_01v8_lvt W 4 and pfet_01v8_lvt W 8, L 0.35 | nfet_01v8_lvt W 0.84 and pfet_01v8_lvt W 1.68, L 0.35 |
+| CS and CI, cap_mim_m3_1 units | 2 and 10 of 15.66 x 15.66 | 2 and 5 of 6.92 x 6.92 |
+| wire loads | extracted from the drawn layout | estimated, ideal capacitors of 2 to 80 fF |
+
+The specification describes both integrators as pseudo-differential nfet_01v8_lvt and pfet_01v8_lvt
+inverters. The shared header and footer follow the plan (botdelta architecture, "Blocks, ports and
+budgets"). bd_int1's inverter NMOS are regular-Vt because an lvt cell starved at the cold corners
+(design review C1), while a regular-Vt NMOS at Vgs = vcm holds the current within about 1.5 times
+over the corners. That factor comes from a diagnostic DC deck that is not kept
+(docs/design-notes.md, bd_int1 8). doc/design_review.rst (Departures from the specification's
+circuit) gives each departure, its reason and the run that supports it.
+
+Of the other blocks, only the DAC departs from the specification's description. Its muxes are
+single devices, a PMOS alone on vrefp and an NMOS alone on vrefn, so that they break before they
+make (design review C11). bd_mod carries estimated wire loads of 20 fF on each of x1p and x1n,
+10 fF on x2p and x2n, 30 fF on d1p and d1n and 20 fF on d2p and d2n. The phase lines, bs and bsb
+carry none in the modulator.
 
 ## Pins
 
