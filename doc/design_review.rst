@@ -1,11 +1,14 @@
 botdelta design review table
 ============================
 
-The findings of the design reviews of botdelta: R1 to R7 from the review of the plan, S1 and S2
-from the second review of the plan, C1 to C11 from the review of the first landing. Each row gives
-the failing case, its severity, the fix as built (or the reason for none) and the test or run that
-covers it. Status is that of the run named in the README's results table; rows still missed stand
-in signoff/pending with their best figures.
+The findings of the design reviews of botdelta are R1 to R7 from the review of the plan, S1 and
+S2 from the second review of the plan, C1 to C11 from the review of the first landing, E1 to E8
+from the review of the third landing, and D1 to D6 from the review of the first-integrator change
+(the first integrator on a level-shifted PMOS gate). Each row gives the failing case, its
+severity, the fix as built (or the reason for none) and the test or run that covers it. Status is
+that of the run named in the README's results table (the CI run at 9908eb4). Rows still missed
+stand in signoff/pending with their best figures. Where a fix came after that run, the status
+says so.
 
 Severity: high (a figure of the specification is wrong or unmet), medium (a figure is at risk at
 some corner or mode), low (a bench or a margin, no figure yet affected).
@@ -167,3 +170,148 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - a PMOS alone on vrefp and an NMOS alone on vrefn with one gate: q = qb = 1 turns on vrefp's devices only
      - own row dac_short (dac.short_ua <= 1 uA, y and yb tied and swept); dac_settle
      - fixed: dac_short 0.21 uA and dac_settle 41.4 ns at worst (CI run at 9908eb4)
+   * - E1
+     - the int1_offset deck on a stand-in of gain 0 prints vos_mv = 0.0 and exits 0, since it
+       never checks that the kick moved the differential output, so a dead block passes with
+       sigma 0
+     - medium
+     - the deck refuses a block whose differential output did not move at the kick
+     - benches/int1_offset.sp refuses such a block. Short tests in tests/test_benches.py: known
+       offsets of +3 and -3 mV read within 0.1 mV, a dead block, a garbled input
+     - fix after the run at 9908eb4
+   * - E2
+     - the planted fault int2_group2_pmos_short: its ramp reached 0.19 V a side while x2 peaks
+       at 0.54 to 0.60 of full scale, so sndr_a = 63.9 dB rested partly on a straight-line
+       extension of s(x)
+     - medium
+     - the model refuses a level where x1 or x2 leave the measured s(x) reach and prints the
+       reach. int2_step's ramp is raised, so that a leaky amplifier still covers about +-0.3 V a
+       side
+     - the refusal in model/sndr.py, with tests in tests/test_model.py, and int2_step's raised
+       ramp
+     - fix after the run at 9908eb4
+   * - E3
+     - int1_offset, int1_settle, int1_ratio, the model's int2_ratio deck, clk, cmp, dac and
+       mod_sine had no stand-in test. The decks that pick a worst had no test of unequal values
+       in both orders, and the ratio decks take abs() of the charges, so nothing pinned sign or
+       pairing
+     - low
+     - a known answer tight enough to catch a factor of 2 or a swapped sign or edge, unequal
+       values in both orders where a worst is taken, and a missing or garbled input that fails,
+       for each deck
+     - short tests of int1_settle, int1_ratio, int2_ratio, clk, cmp, dac, mod_sine and
+       int1_offset (tests/test_benches.py, tests/test_match.py), and a known-answer test of the
+       noise-free loop
+     - fix after the run at 9908eb4
+   * - E4
+     - fs and ff at 1.7 V, 85 C, where int1's window reads 5.9 and 13.9 dB against 9.5 and 18.7
+       dB at the locked hot corners, while the SNDR rows run at the five locked corners only
+     - medium
+     - the model at the two hot 1.7 V crossings, both modes, as a make target whose results are
+       recorded, failures too
+     - ``make crossings``, with its results in docs/design-notes.md, Crossings
+     - fix after the run at 9908eb4
+   * - E5
+     - int1_window 9.5 dB at fs_hot, int1_settle 0.43 % at ss_cold, Mode A, and ci1_cs1_ratio
+       0.61 % at tt and 1.08 % at fs_hot share one cause. The PMOS gate on the summing node sets
+       the output's ceiling at vsum + abs(Vth,p), and the PMOS sized for sf_cold's current loads the
+       summing node with 1 to 2 times CS1 and adds its drain-gate capacitance across CI1
+     - high
+     - the first integrator on a level-shifted PMOS gate (botdelta architecture, "First
+       integrator, level-shifted PMOS gate"), reviewed in D1 to D6
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open (pending)
+   * - E6
+     - the extracted bd_int1: group 2's five fingers a half run ABBAABBAAB (centroid 0.2 pitch
+       off), group 1's pair sits A|B about 19 um apart, and the halves are not mirrored (sp to
+       vdd 93.3 fF against sn to vdd 82.6 fF), about 0.13 % of feedback-factor imbalance that
+       turns common-mode noise on vctl and vdd into differential
+     - medium
+     - even finger counts in a common-centroid order, mirrored stubs and track order, and the
+       halves' parasitics compared in the extraction, in the redrawn first integrator
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open
+   * - E7
+     - the README and the datasheet said "low-threshold inverters" and "pseudo-differential",
+       while bd_int1's inverter NMOS and headers are regular-Vt and each header and footer is
+       shared by the halves. The departure and its reason stood only in a design note, and design
+       note 1 gave group 1 at L 12 against 16.8 in the netlist
+     - low
+     - the README and the datasheet describe the cells as built, the table below records each
+       departure from the specification's description, and design note 1 gives the lengths as
+       built
+     - the README, the datasheet and this file (Departures from the specification's circuit)
+     - fixed after the run at 9908eb4
+   * - E8
+     - the clean-clone CI at the landing took 6267 s, and the review's clean-clone run 7508 s
+       with other simulations on the machine, past the 7200 s at which a landing is refused. The
+       20 mod runs took about 25 minutes each with eight at once
+     - high
+     - the mod bench at reltol 1e-3 with time points forced across p1's rise and a guard that
+       stops a run whose p1 rises outside them, KLU, and shorter model and model_match runs
+     - the mod bench's numerical setting (reltol 1e-3, time points forced across p1's rise with
+       a guard, KLU), compared with the old setting at every corner in docs/design-notes.md, and
+       the CI wall time in the README
+     - open in the run at 9908eb4 (6267 s)
+   * - D1
+     - int1_start and mod at every corner, with the PMOS gate's battery charged from vctl and the
+       header removed. The footer alone has under 1 % of gm_n of control, so every common-mode
+       correction reaches the amplifier one phi2 later through the batteries, with per-cycle
+       poles at 1.02 to 1.03 against 0.90 for the cell as built
+     - high
+     - the header and footer stay on vctl and act within the phase through the coupling
+       capacitors, and the PMOS gate takes its level from a separate source
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open (not built)
+   * - D2
+     - int1_start and mod at any corner, with the level's hold node at 0 V. The battery charges to
+       -0.9 V, the PMOS goes into triode and the integrator's gain falls near 0.3, and recovery
+       takes about 70 cycles against the 64 allowed
+     - high
+     - the level's hold node returns to vcm, so an empty battery gives the bias of the cell as
+       built, and vb - vcm is bounded to about -0.1 to +0.45 V. int1_start prints the level's
+       settling and runs with vcm late too
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open (not built)
+   * - D3
+     - int1_window at the window's top (1.27 V), where the PMOS keeps 0.30 to 0.38 V of Vsd. The
+       expected figures rested on a PMOS at L 2, where design note 1 recorded about 35 dB for lvt
+       devices
+     - medium
+     - L 4 is the baseline (group 2 about W 48, group 1 W 8)
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open (not built)
+   * - D4
+     - int1_loop and the model's .noise at every corner. gp has no DC path, so gmin and leakage set
+       it in the operating point, the held point moves far past 5 mV, and int1_pm and the noise
+       density are lost. The battery's sampled noise, 0.9 to 2.2 times CS1's kT/C, is invisible
+       to .noise
+     - high
+     - each summing-node to gp voltage is held at its transient value through 1 GOhm inside the
+       5 mV check, and the model adds the battery's noise
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open (not built)
+   * - D5
+     - int1_ratio with gp floating. A single step sees the PMOS's drain-gate capacitance scaled by
+       the level-shift divider, while in band the loop sees all of it
+     - high
+     - the ratio bench clocks the battery or holds gp - sp
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open (not built)
+   * - D6
+     - a level source of capacitors and switches alone settles the header's drop at a fixed mix
+       of node voltages, not at a target. The simplest source, vb = vctl, leaves the header about
+       0.21 V of drop at fs_hot and about 7 % of its authority on the lagged path
+     - medium
+     - the plan lists the level sources in order of simplicity, and a DC sweep of the header's
+       drop at every corner and crossing chooses
+     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
+       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
+     - open (not built)
