@@ -315,3 +315,145 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
        int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
      - open (not built)
+
+Departures from the specification's circuit
+-------------------------------------------
+
+The specification ("The channel") and the plan ("Blocks, ports and budgets", "Timing and loop
+equations") describe the circuit. The cells as built depart from that description where the table
+below says. Each row gives the reason, from the design notes (docs/design-notes.md, by block and
+item) or a finding above, and the run that supports it. Where no kept run supports a figure, the
+row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 24 24 20
+
+   * - Departure
+     - Specification or plan
+     - As built
+     - Reason
+     - Supporting run
+   * - bd_int1's inverter NMOS are regular-Vt
+     - Each integrator is built from nfet_01v8_lvt and pfet_01v8_lvt inverters at long length.
+       The plan puts the input NMOS near L = 2 um, W = 10 um, with W x L >= 20 um2.
+     - nfet_01v8, W 1, L 16.8 in group 1 and W 3, L 8 in group 2. The inverter PMOS are
+       pfet_01v8_lvt at L 4, as specified.
+     - C1. The all-lvt first cut starved at the cold corners (1.76 uA at sf_cold, Mode A,
+       against R2's floor of 8 uA, bd_int1 5). A regular-Vt NMOS at Vgs = vcm sets the current
+       within about 1.5 times over the corners (bd_int1 8). At L 2 the lvt devices were
+       DIBL-limited near 35 dB (bd_int1 1). Group 1's 16.8 um2 is set for Mode B's offset and is
+       below the plan's 20 um2.
+     - The starved cell is in the run at 48ff9a3 (int1_settle 91.2 % at sf_cold, Mode A). The
+       1.5 times came from a diagnostic DC deck that is not kept, and the L 2 figure from a hand
+       sweep that is not kept. The kept record is int1_step's idd_ua at the five corners (commit
+       7f438aa, bd_int1 8), 8.15 to 22.6 uA in Mode A and 1.52 to 2.59 uA in Mode B for the
+       whole block, a spread of 2.8 and 1.7 times. The CI run at 9908eb4 meets int1_gain (45.0
+       dB at worst) and int1_offset (1.52 mV in Mode B) and misses int1_settle (0.43 %).
+   * - bd_int1's headers are regular-Vt, and its footers are on vctl too
+     - Low-threshold inverters are current-starved by header devices whose gates the CMFB
+       drives.
+     - Headers pfet_01v8, W 5.6, L 0.25 (group 1) and two fingers of W 18 (group 2). Footers
+       nfet_01v8_lvt at L 0.5 on the same vctl.
+     - The cell's comment gives the regular-Vt header as keeping vctl within 0.55 to 1.3 V. A
+       regular-Vt header alone could not hold the common mode at sf_cold (vocm 642 and 387 mV in
+       int1_step), so the lvt footer gives the authority upward (bd_int1 8).
+     - None is kept. The vctl range names no run, and the header-only int1_step was run on an
+       intermediate cell that was not committed. The CI run at 9908eb4 meets int1_vocm (20.7 mV
+       at worst), int1_startup and int1_pm at every corner.
+   * - the halves share each header and footer
+     - Pseudo-differential inverters (specification). Two lvt inverters between a shared PMOS
+       header and NMOS footer (plan).
+     - In each finger group of both integrators, one header and one footer carry both halves
+       (nodes h1, f1, h2, f2). Each group is a complementary differential pair with tail
+       devices.
+     - The plan's integrator, whose slewing budget (R2) takes a side's peak current as the whole
+       tail current. Neither the plan nor the design notes give another reason.
+     - None compares the cell with a pseudo-differential one. The CI run at 9908eb4 meets
+       int1_vocm, int2_vocm, int1_startup, int2_startup, int1_pm and int2_pm at every corner.
+   * - bd_int2 keeps the specified flavours, unlike bd_int1
+     - lvt inverters (specification). bd_int2 has bd_int1's topology (plan).
+     - lvt inverters (NMOS L 6, PMOS L 4) and lvt headers and footers at long L (W 0.42, L 12
+       in group 1 and L 1 in group 2). The CMFB's reference inverter has a regular-Vt PMOS at
+       L 12 and an lvt NMOS at L 16.
+     - int2's C1. Regular-Vt headers and footers at low overdrive set int2's current at the cold
+       corners, with a tt to ss_cold ratio near 10. lvt devices at long L bring it to about 3.9
+       (bd_int2 4).
+     - The ratio near 10 came from a diagnostic DC deck that is not kept. The 3.9 is int2_step's
+       idd_ua (3.40 uA at tt, 0.88 uA at ss_cold, Mode A), and int2_step at ss_cold, Mode A rose
+       from 29.0 to 42.8 dB (``signoff sim`` on the cells committed in 57efbe2, bd_int2 table).
+       The CI run at 9908eb4 meets int2_gain (42.2 dB at worst).
+   * - Mode B cuts a finger group rather than narrowing the headers
+     - In Mode B the mode pin narrows the headers (specification). Mode 1 switches off fingers
+       of header, footer and inverters together (plan).
+     - A PMOS above group 2's header and an NMOS below its footer turn off (bd_int1 XM2H, XM2F,
+       bd_int2 XGH, XGF), and transmission gates between group 2's drains and the outputs open.
+       No mode switch touches vctl. In bd_int1 the mode pin also turns off the second finger of
+       the CMFB's reference inverter.
+     - R1 (current density and window hold in Mode B). C2, since mode switches on vctl leaked
+       about 8.4 nA at 85 C onto a node that the refresh capacitors restore once a cycle (bd_int2
+       2, bd_int1 9). The off fingers loaded the outputs (bd_int1 2). The reference inverter's
+       first finger did not settle Y within Mode A's phi1 (bd_int1 3).
+     - The leakage is in the run at 48ff9a3 (int2_start 9999 at ff_hot and fs_hot, Mode B, and
+       int2_vocm 108 mV at ff_hot, Mode B). With the fix, int2_vocm reads 5.5 mV there
+       (``signoff sim`` on the cells committed in 57efbe2) and int1_vocm at most 11.3 mV
+       (``signoff sim --schematic`` on the cell of 573a0e1). The CI run at 9908eb4 meets both
+       vocm rows and both start-up rows at ff_hot and fs_hot in both modes. The output gates'
+       2 kOhm and 12 mV are a hand estimate, not simulated alone, and the 13 mV that called for
+       the second reference finger came from a first-cut run that is not kept.
+   * - the CMFB integrates against an auto-zeroed inverter
+     - A switched-capacitor common-mode feedback drives the header gates (specification).
+       Refresh capacitors sample vout,cm - vcm and dump it onto the gate node every cycle, with
+       coupling capacitors from the outputs (plan, R3).
+     - Coupling capacitors from outp and outn to vctl. Refresh capacitors charged between vcm
+       and a reference Y in phi1 and placed between the outputs and vctl in phi2. Y is the
+       output of an auto-zeroed switched-capacitor integrator of the output common-mode error
+       built on one inverter, in bd_int1 regular-Vt with a Mode A finger whose NMOS is W 1, L 2.
+     - S1, since refresh capacitors that dump onto a fixed reference only share charge. The
+       regular-Vt inverter trips near the vctl that the header needs (bd_int1 9). The NMOS at
+       W 1, L 2 lets Y settle within phi1 at ss_cold on the extracted block (bd_int1 13). The
+       inverter is biased by its own auto-zero switch, so no bias network is added, but it draws
+       current (2.9 uA at tt in Mode A in bd_int1, from the cell's comment).
+     - The CI run at 9908eb4 meets int1_vocm (20.7 mV) and int2_vocm (20.1 mV) at every corner
+       in both modes. The W 1, L 2 choice rests on ``signoff sim ... int1_start`` at each corner
+       on the cell of 21bdc98 (40 to 51 cycles, 4.3 to 20.0 mV) and the CI run at 21bdc98. The
+       sweep behind it was made on copies that are not kept, and no run names the 2.9 uA.
+   * - the DAC's muxes are single devices
+     - The switches are transmission gates (specification). One TG mux pair per integrator
+       (plan).
+     - d1p, d1n, d2p and d2n each take a PMOS alone from vrefp and an NMOS alone from vrefn, on
+       one gate.
+     - C11. The NAND SR latch passes through q = qb = 1, and with TG muxes every PMOS then
+       conducts from vrefp into vrefn.
+     - The dac bench read 277 to 758 uA from vrefp into vrefn on the TG muxes and 0.21 uA on
+       the cell as built (bd_dac 1, ``signoff sim`` on the cells committed in 57efbe2). The CI
+       run at 9908eb4 gives dac_short 0.21 uA and dac_settle 41.4 ns at worst.
+   * - wire loads are ideal capacitors, and some nets carry none
+     - All capacitors are cap_mim_m3_1, and schematics are simulated with junction areas and
+       estimated wire loads (specification).
+     - Every designed capacitor is cap_mim_m3_1. The estimated wire loads are ideal capacitors,
+       10 to 30 fF on x1, x2, d1 and d2 in bd_mod and 2 to 80 fF on bd_int2's nodes, including
+       10 % of each MIM unit as its bottom plate. bd_int1 carries none, since every bench
+       simulates it extracted. bd_cmp, bd_dac and bd_clkgen carry none inside, and bd_mod none
+       on the phase lines, bs or bsb.
+     - Only bd_int1 is drawn. The kit has no device for wiring, and its MIM model has no
+       bottom-plate capacitance.
+     - None compares the estimates with an extraction, and no modulator run loads the phase
+       lines. The clk bench loads each line with 60 fF, and the dac bench drives the
+       modulator's wire loads. bd_int1's extraction holds 4,132 fF of wiring (``signoff run
+       signoff/bd_int1.toml`` on copies with the cell of 573a0e1, bd_int1 layout notes).
+   * - bd_int1's amplifier halves are not common-centroid
+     - The first integrator is drawn with its amplifier, its CMFB and a common-centroid
+       unit-capacitor array with dummies (specification). Inverters interdigitated with dummies
+       (plan).
+     - The capacitor array is common-centroid in a full dummy ring. The amplifier's fingers lie
+       between dummies, but group 2 runs ABBAABBAAB, group 1 is one finger a half side by side,
+       and the halves are not mirrored.
+     - None. It is finding E6, open.
+     - The figures are the design review's (E6). No project run compares the halves'
+       parasitics.
+
+The comparator (a StrongARM latch clocked by p1, with a NAND SR latch behind two inverters a
+side), the clock generator (a cross-coupled NOR pair with delay stages and drivers), the sampling
+switches (lvt transmission gates with bottom-plate sampling), the capacitor values and the CIFB
+coefficients follow the description.

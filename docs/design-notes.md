@@ -71,7 +71,14 @@ numbered here (three recorded attempts before a row may be called out of reach).
    3/8); the header is regular-Vt and the footer lvt, both on vctl. Mode A header current at a DC
    operating point is 10.7 to 13.7 uA over the five corners, Mode B 1.31 to 1.78 uA (a diagnostic DC
    deck, not kept). A regular-Vt header alone could not hold the CM at sf_cold (vocm 642 / 387 mV in
-   int1_step): the lvt footer on vctl gives the authority upward.
+   int1_step): the lvt footer on vctl gives the authority upward. The whole block's supply current
+   (int1_step's idd_ua, with the CMFB's reference inverter and the switches) is a kept record of
+   the spread. It reads 8.15 uA (ss_cold), 10.9 (sf_cold), 17.8 (tt), 18.7 (fs_hot) and 22.6 uA
+   (ff_hot) in Mode A, and 1.52 to 2.59 uA in Mode B (`signoff sim signoff/botdelta.toml
+   int1_step --corner C --at mode=0,1 -j 1` at each of the five corners, on commit 7f438aa, whose
+   cells are those of the CI run at 9908eb4). The block thus spreads 2.8 times in Mode A and 1.7
+   times in Mode B. The run does not separate the amplifier's share, so the 1.5 times above
+   rests on the DC deck alone.
 9. **C2 in bd_int1.** The six vctl mode switches are removed; group 2 is cut by XM2H and XM2F in
    series with its header and footer. The CMFB's auto-zeroed inverter is regular-Vt, so its trip
    point follows the vctl that the header needs (at fs_hot it had tripped at 0.87 V against a needed
