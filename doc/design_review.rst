@@ -180,7 +180,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        offsets of +3 and -3 mV read within 0.1 mV, a dead block, a garbled input
      - fix after the run at 9908eb4
    * - E2
-     - the planted fault int2_group2_pmos_short: its ramp reached 0.19 V a side while x2 peaks
+     - the planted fault int2_group2_pmos_short. Its ramp reached 0.19 V a side while x2 peaks
        at 0.54 to 0.60 of full scale, so sndr_a = 63.9 dB rested partly on a straight-line
        extension of s(x)
      - medium
@@ -223,7 +223,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
      - open (pending)
    * - E6
-     - the extracted bd_int1: group 2's five fingers a half run ABBAABBAAB (centroid 0.2 pitch
+     - the extracted bd_int1. Group 2's five fingers a half run ABBAABBAAB (centroid 0.2 pitch
        off), group 1's pair sits A|B about 19 um apart, and the halves are not mirrored (sp to
        vdd 93.3 fF against sn to vdd 82.6 fF), about 0.13 % of feedback-factor imbalance that
        turns common-mode noise on vctl and vdd into differential
@@ -319,8 +319,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
 Departures from the specification's circuit
 -------------------------------------------
 
-The specification ("The channel") and the plan ("Blocks, ports and budgets", "Timing and loop
-equations") describe the circuit. The cells as built depart from that description where the table
+The specification ("The channel") and the plan (botdelta architecture, "Blocks, ports and
+budgets", "Timing and loop equations") describe the circuit. The cells as built depart from that description where the table
 below says. Each row gives the reason, from the design notes (docs/design-notes.md, by block and
 item) or a finding above, and the run that supports it. Where no kept run supports a figure, the
 row says so.
@@ -335,8 +335,8 @@ row says so.
      - Reason
      - Supporting run
    * - bd_int1's inverter NMOS are regular-Vt
-     - Each integrator is built from nfet_01v8_lvt and pfet_01v8_lvt inverters at long length.
-       The plan puts the input NMOS near L = 2 um, W = 10 um, with W x L >= 20 um2.
+     - Each integrator is built from nfet_01v8_lvt and pfet_01v8_lvt inverters at long length
+       (specification). The input NMOS is near L = 2 um, W = 10 um, with W x L >= 20 um2 (plan).
      - nfet_01v8, W 1, L 16.8 in group 1 and W 3, L 8 in group 2. The inverter PMOS are
        pfet_01v8_lvt at L 4, as specified.
      - C1. The all-lvt first cut starved at the cold corners (1.76 uA at sf_cold, Mode A,
@@ -352,7 +352,7 @@ row says so.
        dB at worst) and int1_offset (1.52 mV in Mode B) and misses int1_settle (0.43 %).
    * - bd_int1's headers are regular-Vt, and its footers are on vctl too
      - Low-threshold inverters are current-starved by header devices whose gates the CMFB
-       drives.
+       drives (specification).
      - Headers pfet_01v8, W 5.6, L 0.25 (group 1) and two fingers of W 18 (group 2). Footers
        nfet_01v8_lvt at L 0.5 on the same vctl.
      - The cell's comment gives the regular-Vt header as keeping vctl within 0.55 to 1.3 V. A

@@ -205,5 +205,5 @@ for the rest, failing loudly when one is absent.
 | tests/ | unit tests (`make unit`): the model's and the benches' own measurements on inputs of known answer (tests/cases/), the decks on stand-ins; misses.txt lists cases that fail and stay in |
 | tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs): a clock slip in bd_clkgen, a missing via in bd_int1's layout, a short PMOS in bd_int2 (caught by the model's sndr_a), a swapped shift in bd_sinc3 |
 | docs/ | datasheet.md and its curves (datasheet_*.png), design-notes.md (design failures, cause and fix, attempts), benches.md (each bench's method), records.md (the model's long records, `make records`), bd_int1_layout.png |
-| doc/ | design_review.rst (the design reviews' findings, their fixes and what covers each; the departures from the specification's circuit) |
+| doc/ | design_review.rst (the design reviews' findings, their fixes and what covers each, and the departures from the specification's circuit) |
 | tools/ | install.sh (make install), results_table.py (writes the results tables here and in the datasheet from a run), datasheet_plots.py (the datasheet's curves from a run) |

@@ -87,10 +87,12 @@ cells/bd_int2.spice):
 The specification describes both integrators as pseudo-differential nfet_01v8_lvt and pfet_01v8_lvt
 inverters. The shared header and footer follow the plan (botdelta architecture, "Blocks, ports and
 budgets"). bd_int1's inverter NMOS are regular-Vt because an lvt cell starved at the cold corners
-(design review C1), while a regular-Vt NMOS at Vgs = vcm holds the current within about 1.5 times
-over the corners. That factor comes from a diagnostic DC deck that is not kept
-(docs/design-notes.md, bd_int1 8). doc/design_review.rst (Departures from the specification's
-circuit) gives each departure, its reason and the run that supports it.
+(design review C1). A regular-Vt NMOS at Vgs = vcm held the amplifier's current within about 1.5
+times over the corners in a diagnostic DC deck that is not kept. The whole block's supply current,
+with the CMFB's reference inverter and the switches, spreads 2.8 times in Mode A, from 8.15 uA at
+ss_cold to 22.6 uA at ff_hot (int1_step at commit 7f438aa, docs/design-notes.md, bd_int1 8).
+doc/design_review.rst (Departures from the specification's circuit) gives each departure, its reason
+and the run that supports it.
 
 Of the other blocks, only the DAC departs from the specification's description. Its muxes are
 single devices, a PMOS alone on vrefp and an NMOS alone on vrefn, so that they break before they
