@@ -1,4 +1,4 @@
-* bd_int2: second integrator, pseudo-differential current-starved lvt inverters with an integrating SC-CMFB
+* bd_int2: second integrator, fully differential SC integrator on current-starved lvt inverters with an integrating SC-CMFB
 .subckt bd_int2 inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss
 
 * sampling capacitors

@@ -131,7 +131,7 @@ col {tap ha} {tap vss}
 col [D XAP2 {*}$ap2 ha y g ha]            [D XAN2 {*}$an2 fa y g vss]
 col {tap ha} {tap vss}
 
-# --- amplifier: the part the int1 helper resizes; one line a device kind ----------------------
+# --- amplifier: one line a device kind ----------------------------------------------------------
 # {model W L instances fingers}: W and L of one netlist instance, the instances of one half, and
 # the fingers one half is drawn in (W x instances / fingers each; LVS adds parallel fingers).
 # Fingers = instances: a finger narrower than the netlist's device lands in another model bin
