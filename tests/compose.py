@@ -85,3 +85,44 @@ def run(bench, standin, target, params, cell=None):
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                 timeout=TIMEOUT)
     return Run(deck, result.returncode, result.stdout)
+
+
+def compose_file(deck, target, params):
+    """As compose, for a deck at any path in the project (deck relative to the root, as model/decks/...)."""
+    with open(os.path.join(ROOT, deck)) as handle:
+        lines = handle.read().splitlines()
+
+    last_param = max(i for i, line in enumerate(lines) if line.lower().startswith(".param"))
+    values = dict(CORNER)
+    values.update(params)
+    added = [".param " + " ".join("%s=%s" % (name, value) for name, value in values.items())]
+    if not any(re.match(r"\.include\s+%s\s*$" % re.escape(target), line) for line in lines):
+        added.insert(0, ".include " + target)
+    lines[last_param + 1:last_param + 1] = added
+
+    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".control")]
+    if len(starts) != 1:
+        raise ValueError("%s: expected one .control block, found %d" % (deck, len(starts)))
+    lines.insert(starts[0] + 1, "set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
+def run_file(deck, standins, target, params, cell=None):
+    """As run, for a deck at any path; standins is one case file or a list of them, written one after
+    another at target."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    if isinstance(standins, str):
+        standins = [standins]
+    text = compose_file(deck, target, params)
+    name = os.path.splitext(os.path.basename(deck))[0]
+    with tempfile.TemporaryDirectory(prefix="botdelta_%s_" % name) as folder:
+        os.makedirs(os.path.join(folder, os.path.dirname(target)), exist_ok=True)
+        with open(os.path.join(folder, target), "w") as handle:
+            handle.write("\n".join(standin_text(standin, cell) for standin in standins))
+        with open(os.path.join(folder, name + ".sp"), "w") as handle:
+            handle.write(text)
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                timeout=TIMEOUT)
+    return Run(text, result.returncode, result.stdout)
