@@ -65,16 +65,48 @@ Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode
 save v(outp) v(outn)
 run
 
-* the settled input DM is the offset: mean of the last four phi2-end samples
+* phi2-end samples: before the kick, at its end, and the last four cycles
+let ts = vector(6)
+let ts[0] = 15*tp + tp/2 - 5e-9
+let ts[1] = 20*tp + tp/2 - 5e-9
+let k = 0
+while k < 4
+  let ts[k+2] = (ncyc - 4 + k)*tp + tp/2 - 5e-9
+  let k = k + 1
+end
+let vp = vector(6)
+let vn = vector(6)
+let k = 0
+while k < 6
+  let te = ts[k]
+  let op1 = -99
+  let on1 = -99
+  meas tran op1 find v(outp) at=$&te
+  meas tran on1 find v(outn) at=$&te
+  if op1 < -9 | on1 < -9
+    echo "Error: output sample $&k not measured, no offset reading"
+    quit 1
+  end
+  let vp[k] = op1
+  let vn[k] = on1
+  let k = k + 1
+end
+
+* the kick must move the output DM its own way, or the closed loop reads 0 for a dead block
+let kick = (vp[1] - vn[1]) - (vp[0] - vn[0])
+let kick_mv = kick*1e3
+if kick < 0.02
+  echo "Error: the kick moved the output DM by $&kick_mv mV, less than +20 mV: no offset reading"
+  quit 1
+end
+
+* the settled input DM is the offset: mean of the last four samples
 let vs = vector(4)
 let cmw = 0
 let k = 0
 while k < 4
-  let te = (ncyc - 4 + k)*tp + tp/2 - 5e-9
-  meas tran op1 find v(outp) at=$&te
-  meas tran on1 find v(outn) at=$&te
-  let vs[k] = -(op1 - on1)
-  let e = abs((op1 + on1)/2 - vmid)
+  let vs[k] = -(vp[k+2] - vn[k+2])
+  let e = abs((vp[k+2] + vn[k+2])/2 - vmid)
   if e > cmw
     let cmw = e
   end
@@ -89,6 +121,6 @@ if abs(vs[3] - vs[0]) > 1e-4
   quit 1
 end
 let vos_mv = mean(vs)*1e3
-print vos_mv
+print vos_mv kick_mv
 .endc
 .end
