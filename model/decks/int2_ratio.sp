@@ -26,6 +26,13 @@ Vinn    inn    0  {vcm}
 Vsp     sp     0  {vcm}
 Vsn     sn     0  {vcm}
 
+* charge meters, 1 V a pC: a current's integral in ngspice misses up to half a step of each jump
+Fqp     0      qsp  Vsp  1
+Fqn     0      qsn  Vsn  1
+Cqp     qsp    0    1p
+Cqn     qsn    0    1p
+.ic v(qsp)=0 v(qsn)=0
+
 * outputs step at t1 (CI2), then the CS2 bottom plates at t2 (CS2)
 Vop     outp   0  PWL(0 {vcm} {t1} {vcm} {t1+1n} {vcm+dv})
 Von     outn   0  PWL(0 {vcm} {t1} {vcm} {t1+1n} {vcm-dv})
@@ -40,29 +47,45 @@ Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode
 .csparam dv = {dv}
 
 .control
-save i(Vsp) i(Vsn)
+save v(qsp) v(qsn)
 run
 
-* charge through each held summing node over 100 ns around each step, less the same span before
+* charge into each held summing node over 100 ns around each step, less the same span before:
+* sp and sn at the outputs' step (CI), then at the DAC levels' (CS)
 let w = 100e-9
-let a0 = ta - w - 10e-9
-let a1 = ta - 10e-9
-let a2 = ta + w - 10e-9
-let b0 = tb - w - 10e-9
-let b1 = tb - 10e-9
-let b2 = tb + w - 10e-9
-meas tran qip0 integ i(Vsp) from=$&a0 to=$&a1
-meas tran qip1 integ i(Vsp) from=$&a1 to=$&a2
-meas tran qin0 integ i(Vsn) from=$&a0 to=$&a1
-meas tran qin1 integ i(Vsn) from=$&a1 to=$&a2
-meas tran qsp0 integ i(Vsp) from=$&b0 to=$&b1
-meas tran qsp1 integ i(Vsp) from=$&b1 to=$&b2
-meas tran qsn0 integ i(Vsn) from=$&b0 to=$&b1
-meas tran qsn1 integ i(Vsn) from=$&b1 to=$&b2
-let cip = abs(qip1 - qip0)/dv
-let cin = abs(qin1 - qin0)/dv
-let csp = abs(qsp1 - qsp0)/dv
-let csn = abs(qsn1 - qsn0)/dv
+let cq = vector(4)
+let k = 0
+foreach meter qsp qsn qsp qsn
+  let ts = ta
+  if k > 1
+    let ts = tb
+  end
+  let s0 = max(ts - w - 10e-9, 0)
+  let s1 = ts - 10e-9
+  let s2 = ts + w - 10e-9
+  let v0 = 1e3
+  let v1 = 1e3
+  let v2 = 1e3
+  meas tran v0 find v($meter) at=$&s0
+  meas tran v1 find v($meter) at=$&s1
+  meas tran v2 find v($meter) at=$&s2
+  if abs(v0) > 100 | abs(v1) > 100 | abs(v2) > 100
+    echo "Error: the charge into $meter at step $&k not measured"
+    quit 1
+  end
+  let cq[k] = 1e-12*((v2 - v1) - (v1 - v0))/dv
+  let k = k + 1
+end
+
+* a step up of outp or dp pushes charge into sp; a step down of outn or dn draws it from sn
+let cip = cq[0]
+let cin = -cq[1]
+let csp = cq[2]
+let csn = -cq[3]
+if cip < 0 | cin < 0 | csp < 0 | csn < 0
+  echo "Error: a charge has the wrong sign, a half crossed (CI $&cip $&cin, CS $&csp $&csn F)"
+  quit 1
+end
 if csp < 0.1e-12 | csn < 0.1e-12 | cip < 0.25e-12 | cin < 0.25e-12
   echo "Error: a charge is far from the capacitors' (CI $&cip $&cin, CS $&csp $&csn F)"
   quit 1
