@@ -34,6 +34,12 @@ let vh = vddc/2
 let ta = 2*tper + tper/4
 let tb = 2*tper + 3*tper/4
 
+* every crossing preset, so that a line that never crosses fails below
+set crossings = ( t2f t2bf t2df t2dbf t1r t1br t1dr t1dbr t1f t1bf t1df t1dbf t2r t2br t2dr t2dbr )
+foreach name $crossings
+  let $name = -1
+end
+
 * clk rise: phase 2 lines close, then phase 1 lines open
 meas tran t2f   when v(p2)=$&vh   fall=1 td=$&ta
 meas tran t2bf  when v(p2b)=$&vh  rise=1 td=$&ta
@@ -53,6 +59,13 @@ meas tran t2r   when v(p2)=$&vh   rise=1 td=$&tb
 meas tran t2br  when v(p2b)=$&vh  fall=1 td=$&tb
 meas tran t2dr  when v(p2d)=$&vh  rise=1 td=$&tb
 meas tran t2dbr when v(p2db)=$&vh fall=1 td=$&tb
+
+foreach name $crossings
+  if $name < 0
+    echo "Error: crossing $name not measured"
+    quit 1
+  end
+end
 
 * every edge inside its half cycle
 let tae = ta + tper/2

@@ -61,10 +61,18 @@ while k <= ndec
   let ok = 1
 
   * early in phi1, where the DAC starts, and again just before the next evaluation
+  let vq = -99
+  let vqb = -99
+  let vqn = -99
+  let vqbn = -99
   meas tran vq find v(q) at=$&tk
   meas tran vqb find v(qb) at=$&tk
   meas tran vqn find v(q) at=$&tn
   meas tran vqbn find v(qb) at=$&tn
+  if vq < -9 or vqb < -9 or vqn < -9 or vqbn < -9
+    echo "Error: q or qb of decision $&k not measured"
+    quit 1
+  end
   if wk > 0.5
     if vq < 0.9*vddc or vqb > 0.1*vddc or vqn < 0.9*vddc or vqbn > 0.1*vddc
       let ok = 0
@@ -101,9 +109,10 @@ end
 
 let t0 = tper
 let t1 = 25*tper
+let iavg = 1
 meas tran iavg avg i(Vdd) from=$&t0 to=$&t1
 if iavg >= 0
-  echo "Error: the supply current has the wrong sign"
+  echo "Error: the supply current measure failed or has the wrong sign"
   quit 1
 end
 let err_count = nerr

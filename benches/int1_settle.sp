@@ -102,29 +102,32 @@ run
 let t0 = 63*tp + tp/2 + tw2
 let t1 = 64*tp + tp/2 + tw2
 let tl = 64*tp + twl + 5e-9 + tw2
-meas tran pa0p find v(outp_pa) at=$&t0
-meas tran pa0n find v(outn_pa) at=$&t0
-meas tran pa1p find v(outp_pa) at=$&t1
-meas tran pa1n find v(outn_pa) at=$&t1
-meas tran pl0p find v(outp_pl) at=$&t0
-meas tran pl0n find v(outn_pl) at=$&t0
-meas tran pl1p find v(outp_pl) at=$&tl
-meas tran pl1n find v(outn_pl) at=$&tl
-meas tran na0p find v(outp_na) at=$&t0
-meas tran na0n find v(outn_na) at=$&t0
-meas tran na1p find v(outp_na) at=$&t1
-meas tran na1n find v(outn_na) at=$&t1
-meas tran nl0p find v(outp_nl) at=$&t0
-meas tran nl0n find v(outn_nl) at=$&t0
-meas tran nl1p find v(outp_nl) at=$&tl
-meas tran nl1n find v(outn_nl) at=$&tl
+let cm0 = vector(4)
+let dv = vector(4)
+let k = 0
+foreach copy pa pl na nl
+  let te = t1
+  if k = 1 | k = 3
+    let te = tl
+  end
+  let a0 = -99
+  let b0 = -99
+  let a1 = -99
+  let b1 = -99
+  meas tran a0 find v(outp_$copy) at=$&t0
+  meas tran b0 find v(outn_$copy) at=$&t0
+  meas tran a1 find v(outp_$copy) at=$&te
+  meas tran b1 find v(outn_$copy) at=$&te
+  if a0 < -9 | b0 < -9 | a1 < -9 | b1 < -9
+    echo "Error: copy $copy not measured at its start or end sample"
+    quit 1
+  end
+  let cm0[k] = (a0 + b0)/2
+  let dv[k] = (a1 - b1) - (a0 - b0)
+  let k = k + 1
+end
 
 * start state: every copy's output CM within 30 mV of vcm
-let cm0 = vector(4)
-let cm0[0] = (pa0p + pa0n)/2
-let cm0[1] = (pl0p + pl0n)/2
-let cm0[2] = (na0p + na0n)/2
-let cm0[3] = (nl0p + nl0n)/2
 let vocm0_mv = 1e3*vecmax(abs(cm0 - vmid))
 if vocm0_mv > 30
   echo "Error: output CM $&vocm0_mv mV from vcm at the start sample: not settled"
@@ -132,10 +135,10 @@ if vocm0_mv > 30
 end
 
 * DM change over the step cycle; a dead or railed block moves no charge and fails here
-let dvn_pos = (pa1p - pa1n) - (pa0p - pa0n)
-let dvl_pos = (pl1p - pl1n) - (pl0p - pl0n)
-let dvn_neg = (na1p - na1n) - (na0p - na0n)
-let dvl_neg = (nl1p - nl1n) - (nl0p - nl0n)
+let dvn_pos = dv[0]
+let dvl_pos = dv[1]
+let dvn_neg = dv[2]
+let dvl_neg = dv[3]
 let terr_pos = 100*abs(dvl_pos - dvid)/dvid
 let terr_neg = 100*abs(dvl_neg + dvid)/dvid
 if terr_pos > 10 | terr_neg > 10
