@@ -6,7 +6,11 @@ signoff/botdelta.toml says which row each figure serves. The deck parameters are
 0.8 V differential full scale) and vlate. Transient decks set their steps per clock period, so Mode
 B costs what Mode A does. Clocks, phases and signals reach each block through 1 kOhm with 1 ns edges.
 A measure that fails, or a reading outside the method's assumptions, ends the run with an error,
-so no figure is printed from a stale value.
+so no figure is printed from a stale value. Every measure of int1_offset, int1_settle, the ratio
+decks, dac, clk and cmp is preset to a value it cannot take and checked. tests/test_decks.py and
+tests/test_benches.py run each deck but model/decks/mod_sine.sp on behavioural stand-ins of its
+blocks (tests/cases/): known answers, unequal values in both orders wherever a deck takes a worst,
+and missing or garbled inputs that must fail (`make unit`).
 
 ## Phases in the block benches
 
@@ -56,8 +60,12 @@ when the last sample misses, when the last DM is more than 20 mV from zero, or w
 the DM by less than 20 mV (a dead block, or a DM loop that never left zero).
 
 int1_offset runs the same closure for 80 cycles: the settled input DM is the input-referred offset,
-vos_mv, the mean of the last four samples. It fails when the output CM is more than 30 mV off or
-the DM still moves by more than 0.1 mV.
+vos_mv, the mean of the last four samples. kick_mv is the output DM's move from cycle 15 to cycle 20,
+about 59 mV for a working integrator (CS1/CI1 = 0.2 closes a fifth of the distance to the kick's
+100 mV each cycle). The run fails when the kick moved the DM by less than +20 mV (a dead block, or
+one that integrates with the wrong sign and runs away), when a sample was not measured, when the
+output CM is more than 30 mV off, or when the DM still moves by more than 0.1 mV. The bench does not
+judge the amplifier's gain: a gain of A reads vos / (1 + 1/A), and the int1_gain row holds A above 100.
 
 ## int1_settle
 
@@ -83,10 +91,15 @@ the operating point and open at every AC frequency; vtrim_mv prints how far it m
 
 ## int1_ratio
 
-p2 and p2d are held closed and sp, sn held at vcm by sources. The outputs step by 0.2 V, then the
-CS1 bottom plates (dp, dn) by 0.2 V; the charge through each held summing node, less the same span
-before the step, gives CI_eff and CS_eff. err_pct = 100 abs(CI_eff / CS_eff / 5 - 1), the worse
-side.
+p2 and p2d are held closed and sp, sn held at vcm by sources. The outputs step by 0.2 V (outp up,
+outn down), then the CS1 bottom plates (dp up, dn down) by 0.2 V; the charge into each held summing
+node over 100 ns from 10 ns before the step, less the same span before, gives CI_eff and CS_eff of
+each half. The charge is read from a meter, a current-controlled current source that copies the
+holding source's current into 1 pF, because ngspice's integral of a saved current misses half a
+time step at each of its jumps. Each charge keeps its sign: a step up pushes charge into sp and a
+step down draws it from sn, so a capacitor on the other half's output or DAC level reads negative
+and the run fails. err_pct = 100 abs(CI_eff / CS_eff / 5 - 1), the worse half. The model's
+model/decks/int2_ratio.sp is the same deck on bd_int2 (CS2 and CI2, against 2.5).
 
 ## dac
 
@@ -140,6 +153,12 @@ about the held phi2 point. The seed is signoff's, or 1.
 | noise_ktc_uv, noise_amp_white_uv, noise_amp_flicker_uv | the in-band parts of e1, from their densities |
 | amp_white_nv_rthz, amp_flicker_corner_hz | the fitted summing-node density |
 | int1_c, int2_c, int1_gain_db, int2_gain_db | the block figures the model took |
+
+tests/test_loop.py holds the model's loop and SNDR against a loop and a spectrum written in the test
+from the charge equations: the same bits, x1 and x2 to rounding, with ideal and finite-gain
+integrators, and the same SNDR within 0.01 dB. The ideal loop (sqnr_db) reads 80.28 dB at -3 dBFS in
+Mode A, its peak over the sweep, and 92.48 dB at -3 dBFS in Mode B. On DC inputs the ones density
+follows u exactly as x1's end value says.
 
 `make records` runs the long record: 61 levels from -60 to 0 dBFS and 2^18 points, at tt and at
 the worst corner of the short records.

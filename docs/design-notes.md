@@ -300,6 +300,60 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    model gives sndr_db 63.9 dB (limit 66), peak at -8 dBFS (`signoff sim signoff/botdelta.toml
    model --corner fs_hot --at mode=0` on a clone of cdadcd3 with the fault's patch applied; the
    run without it gave 71.9 dB at 9908eb4).
+15. **int1_offset read 0 mV for a dead block** (the design review, "Review of the third landing",
+   E1). On the stand-in of tests/cases/int_offset.spice the deck of 37aed75 printed vos_mv = 0.0
+   for gain 0 and for outputs wired to no port, and 1200 for crossed inputs (the loop ran away to
+   the output limit), each with exit 0; thirty such samples give sigma 0, which passes. The deck
+   checked the output CM and that the DM had stopped, never that the kick moved it. Fix: kick_mv,
+   the output DM's move from cycle 15 to cycle 20, must be at least +20 mV, and each sample is
+   preset and checked. On the cells as built kick_mv is 54.1 to 58.7 mV at the five corners (both
+   modes, nominal; least at ss_cold, Mode A) and 57.2 to 59.7 mV over the 30 samples of each mode
+   at tt, and vos_mv sigma stays 0.465 / 1.52 mV (Mode A / B), as in the reference CI run at
+   37aed75 (`signoff sim signoff/botdelta.toml int1_offset --corner C --samples 0 --at mode=0,1`
+   for each corner, and `--corner tt` with its samples, at 2031c0d).
+16. **The ratio decks' charges followed the time step, and lost their signs.** Each CI and CS was
+   the integral of a held summing node's current, and ngspice's integral over the saved points
+   misses half a time step at each jump of that current: the outputs' 1 ns ramp drives 1 mA through
+   a 5 pF CI, and on a bare 5 pF capacitor (a 10-line deck with the bench's options and steps, not
+   kept) the first steps after the ramp's two corners were 0.1 and 1.2 ps, so it read 5.0028 pF. The
+   stand-in of tests/cases/int_ratio.spice read every ratio 0.055 % high. On the extracted bd_int1
+   at tt, hand-made copies of the deck of 37aed75 read err_pct 0.622 % with its maximum step of
+   0.5 ns and 0.490 % with 5 ps, so the figure followed the step. abs() of each charge also let a CI on
+   the other half's output, or a CS on the other half's DAC level, read as a healthy half (0.056 %
+   on the stand-in). Fix: a meter on each summing node, a current-controlled current source that
+   copies the holding source's current into 1 pF, whose voltage is the charge that the simulator
+   itself conserves (the same copies read 0.4680 % with either step), and each charge taken with its
+   sign. The row ci1_cs1_ratio is still missed at every corner:
+
+   | corner | deck of 37aed75 (%) | meters (%) |
+   |---|---|---|
+   | tt | 0.608 | 0.468 |
+   | ss_cold | 0.608 | 0.453 |
+   | ff_hot | 0.787 | 0.730 |
+   | sf_cold | 0.695 | 0.532 |
+   | fs_hot | 1.083 | 1.003 |
+
+   (`signoff sim signoff/botdelta.toml int1_ratio --corner C` with the deck of 37aed75, which
+   gives the reference CI run's values, and with that of 2031c0d; the cells are those of 37aed75.)
+   The model takes c1 and c2 from these decks: at tt, Mode A, int2_ratio's err_pct goes from 0.425
+   to 0.313 %, int1_c from 0.19904 to 0.19935, int2_c from 0.39857 to 0.39902, and sndr_db from
+   79.92 dB at -3 dBFS to 79.24 dB at -4.5 dBFS, sndr_noiseless_db from 80.05 to 80.77 dB
+   (`signoff sim signoff/botdelta.toml model --corner tt --at mode=0` at 37aed75 and with the
+   decks of 2031c0d). A change of 0.16 % in c1 moves the peak by 0.7 dB, because the loop is tonal.
+17. **int1_settle, clk and cmp went on after a failed measure.** On stand-ins, with the run cut
+   inside the long copies' phi2 (int1_settle), a phase line that never switches (clk) and q and qb
+   wired to no port (cmp), ngspice left the measures undefined or stale and the decks exited 0:
+   int1_settle and clk printed no figure, and cmp printed err_count = 11 and tdec_ns = 0 from the
+   values of earlier decisions. Fix: every measure is preset to a value it cannot take (-99 V,
+   -1 s) and checked, and the deck stops with an error. On the cells the figures do not move: at
+   tt, clk reads gap_min_ns 3.525 / 3.52 ns, dly_min_ns to dly_max_ns 0.646 to 0.696 / 0.7 ns and
+   power_uw 5.81 / 0.586 (Mode A / B), and cmp reads err_count 0, tdec_ns 1.172 / 1.175 ns and
+   power_uw 0.178 / 0.0182, with the decks of 37aed75 and of 2031c0d alike (`signoff sim
+   signoff/botdelta.toml clk cmp --corner tt`); the rows clk_gap, clk_bp_delay_min,
+   clk_bp_delay_max and cmp_resolution read the reference CI run's values at all five corners with
+   the decks of 2031c0d. int1_settle reads unsettled_pct 0.142 / 0.0144 % at tt, as in the
+   reference CI run at 37aed75 (`signoff sim signoff/botdelta.toml int1_settle --corner tt` at
+   2031c0d).
 
 
 ## Crossings
