@@ -7,6 +7,7 @@ override the deck's defaults as they do in signoff's own runs.
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,9 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SX_ROW = re.compile(rf"^sx ({NUMBER}) ({NUMBER}) ({NUMBER})$")
 BOLTZMANN = 1.380649e-23
 TIMEOUT_S = 1800
+SX_SPACING_V = 1e-3
+# block runs at once, each ngspice on one thread in its own folder
+JOBS = 3
 
 
 class BlockRunError(RuntimeError):
@@ -88,7 +92,11 @@ def need(figures, names, run):
 
 
 def sx_table(output, run):
-    """The step bench's 'sx vout vsum vcm' rows, a side in volts, as x and s in full scale."""
+    """The step bench's 'sx vout vsum vcm' rows, a side in volts, as x and s in full scale.
+
+    Rows closer than SX_SPACING_V in vout to the last row kept are dropped: where a leaky
+    amplifier settles, the ramp repeats one point, which carries nothing new.
+    """
     rows = [line.strip() for line in output.splitlines() if line.startswith("sx")]
     values = []
     for row in rows:
@@ -96,10 +104,15 @@ def sx_table(output, run):
         if not match:
             raise BlockRunError(f"{run}: s(x) row not read: '{row}'")
         values.append([float(match.group(1)), float(match.group(2))])
-    if len(values) < 20:
-        raise BlockRunError(f"{run}: {len(values)} s(x) rows, fewer than 20")
-    table = np.array(values)
-    table = table[np.argsort(table[:, 0])]
+    table = np.array(values).reshape(-1, 2)
+    table = table[np.argsort(table[:, 0], kind="stable")]
+    kept = []
+    for row in table:
+        if not kept or row[0] - kept[-1][0] >= SX_SPACING_V:
+            kept.append(row)
+    if len(kept) < 20:
+        raise BlockRunError(f"{run}: {len(kept)} s(x) rows at least {SX_SPACING_V * 1e3:g} mV apart, fewer than 20")
+    table = np.array(kept)
     # a side to differential: x = 2 vout / 0.8 V
     return 2.0 * table[:, 0] / FULL_SCALE, 2.0 * table[:, 1] / FULL_SCALE
 
@@ -110,10 +123,34 @@ def capacitor_ratio(deck, name, where):
     return 0.5 * (1.0 / ratio_p + 1.0 / ratio_n), cs_pf * 1e-12, ci_pf * 1e-12
 
 
-def integrator(step_deck, ratio_deck, name, where):
-    """An integrator from its step bench's s(x) table and its charge-measured CS/CI."""
-    c, cs, ci = capacitor_ratio(ratio_deck, f"{name}_ratio", where)
-    figures, output = run_deck(step_deck, f"{name}_step", where)
+def side_by_side(runs):
+    """Each (function, arguments...) at once, at most JOBS at a time, in the order given; their
+    results in that order. Every run is let finish, then any failure ends the bench, naming each."""
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        futures = [pool.submit(run[0], *run[1:]) for run in runs]
+        wait(futures)
+    errors = [future.exception() for future in futures if future.exception() is not None]
+    unexpected = [error for error in errors if not isinstance(error, (BlockRunError, ValueError))]
+    if unexpected:
+        raise unexpected[0]
+    if errors:
+        raise BlockRunError("; ".join(str(error) for error in errors))
+    return [future.result() for future in futures]
+
+
+def step_run(step_deck, name, where):
+    return run_deck(step_deck, f"{name}_step", where)
+
+
+def ratio_run(ratio_deck, name, where):
+    return capacitor_ratio(ratio_deck, f"{name}_ratio", where)
+
+
+def integrator(step, ratio, name):
+    """An integrator from its step bench's s(x) table and its charge-measured CS/CI (the results
+    of step_run and ratio_run)."""
+    figures, output = step
+    c, cs, ci = ratio
     need(figures, ["gain_db"], f"{name}_step")
     x, s = sx_table(output, f"{name}_step")
     return Integrator(c, x, s), {"c": c, "cs_f": cs, "ci_f": ci, "gain_db": figures["gain_db"],

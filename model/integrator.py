@@ -9,11 +9,16 @@ import numpy as np
 
 FULL_SCALE = 0.8
 
-# s(x) is extended linearly from its end slopes up to this far, so that every step has a root
-REACH = 8.0
+# the span of the linear integrator's table, far past any loop's swing
+LINEAR_SPAN = 8.0
 
 
 class Integrator:
+    """An integrator on its measured s(x) table, never extrapolated.
+
+    The reach is the least of the table's two ends. A step whose x or x' lies past it gives nan,
+    which carries through the loop, so a run that leaves the table ends as nan, not a number.
+    """
 
     def __init__(self, c, x_table, s_table):
         x = np.asarray(x_table, dtype=float)
@@ -26,31 +31,30 @@ class Integrator:
             raise ValueError("s(x) table: a value is not a number")
         if np.any(np.diff(x) <= 0):
             raise ValueError("s(x) table: x does not rise from point to point")
+        if not x[0] < 0.0 < x[-1]:
+            raise ValueError(f"s(x) table: x runs from {x[0]:.3g} to {x[-1]:.3g}, not across 0")
         self.c = float(c)
-        self.x_low = x[0]
-        self.x_high = x[-1]
-
-        # linear extension past both ends
-        slope_low = (s[1] - s[0]) / (x[1] - x[0])
-        slope_high = (s[-1] - s[-2]) / (x[-1] - x[-2])
-        self.x_grid = np.concatenate(([-REACH], x, [REACH]))
-        self.s_grid = np.concatenate(([s[0] + slope_low * (-REACH - x[0])], s,
-                                      [s[-1] + slope_high * (REACH - x[-1])]))
+        self.reach = float(min(-x[0], x[-1]))
+        self.x_grid = x
+        self.s_grid = s
 
         # x' - (1 + c) s(x') is piecewise linear on the same points: its inverse is exact
         self.g_grid = self.x_grid - (1.0 + self.c) * self.s_grid
         if np.any(np.diff(self.g_grid) <= 0):
             raise ValueError("s(x) table: x - (1 + c) s(x) does not rise, so a step has no single root")
 
+    def inside(self, x):
+        return np.where(np.abs(x) <= self.reach, x, np.nan)
+
     def s(self, x):
-        return np.interp(x, self.x_grid, self.s_grid)
+        return np.interp(self.inside(x), self.x_grid, self.s_grid)
 
     def step(self, x, v):
         right = x - self.s(x) + self.c * v
-        return np.interp(right, self.g_grid, self.x_grid)
+        return self.inside(np.interp(right, self.g_grid, self.x_grid, left=np.nan, right=np.nan))
 
     @classmethod
     def linear(cls, c, gain=np.inf, offset=0.0):
         """s(x) = offset - x/gain, the finite-gain integrator."""
-        x = np.linspace(-2.0, 2.0, 41)
+        x = np.linspace(-LINEAR_SPAN, LINEAR_SPAN, 161)
         return cls(c, x, offset - x / gain)

@@ -44,10 +44,17 @@ def error_pct(model_x1, transistor_x1):
 
 def main():
     where = blocks.corner()
-    int1, first = blocks.integrator("benches/int1_step.sp", "benches/int1_ratio.sp", "int1", where)
-    _, output = blocks.run_deck("model/decks/mod_sine.sp", "mod_sine", where)
+    (_, output), step, ratio = blocks.side_by_side([
+        (blocks.run_deck, "model/decks/mod_sine.sp", "mod_sine", where),
+        (blocks.step_run, "benches/int1_step.sp", "int1", where),
+        (blocks.ratio_run, "benches/int1_ratio.sp", "int1", where),
+    ])
+    int1, _ = blocks.integrator(step, ratio, "int1")
     u, y, x1 = transistor_record(output)
     model_x1 = replay_first(u[1:], y[1:], int1, x1[0])
+    if not np.all(np.isfinite(model_x1)):
+        raise ValueError(f"the replay left int1's s(x) table (reach {int1.reach:.4g} of full scale; "
+                         f"the transistor x1 spans {x1.min():.4g} to {x1.max():.4g})")
     err = error_pct(model_x1, x1[1:])
     np.savez_compressed(where["folder"] / "match_records.npz", u=u[1:], y=y[1:],
                         transistor_x1=x1[1:], model_x1=model_x1)

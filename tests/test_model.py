@@ -1,3 +1,5 @@
+import threading
+import time
 import unittest
 from pathlib import Path
 
@@ -6,6 +8,7 @@ import numpy as np
 from model import blocks, match, spectrum
 from model.integrator import Integrator
 from model.loop import modulate, replay_first
+from model import sndr
 from model.sndr import flicker_sequence
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -87,6 +90,16 @@ class Table(unittest.TestCase):
         text = "".join(f"sx {0.01 * k} {-0.0001 * k} 0.9\n" for k in range(10))
         with self.assertRaises(blocks.BlockRunError):
             blocks.sx_table(text, "case")
+
+    def test_repeated_rows_merged(self):
+        # a leaky amplifier settles: its last rows repeat one point, which is kept once
+        rising = [f"sx {0.01 * k:.6f} {-0.001 * k:.8f} 0.9\n" for k in range(-30, 30)]
+        settled = [f"sx {0.3 + 0.00005 * k:.6f} {-0.0300 - 0.000005 * k:.8f} 0.9\n" for k in range(12)]
+        x, s = blocks.sx_table("".join(rising + settled), "case")
+        self.assertEqual(len(x), 61)
+        self.assertTrue(np.all(np.diff(x) > 0))
+        self.assertAlmostEqual(x[-1], 0.75, places=9)
+        self.assertAlmostEqual(Integrator(0.4, x, s).reach, 0.75, places=9)
 
     def test_bad_curves_fail(self):
         x = np.linspace(-1, 1, 21)
@@ -191,6 +204,154 @@ class Match(unittest.TestCase):
         text = "".join(f"rec {k} 0.1 1 0.0\n" for k in range(-1, 256)).replace("rec 7 0.1", "rec 7 x")
         with self.assertRaises(blocks.BlockRunError):
             match.transistor_record(text)
+
+
+# the loop on a short record: 4096 points, band of 32 bins, the sine on bin 11
+SHORT = {"osr": 64, "signal_bin": 11}
+SHORT_POINTS = 4096
+
+
+def table(reach_low, reach_high, gain=1000.0, count=81):
+    x = np.linspace(-reach_low, reach_high, count)
+    return x, -x / gain
+
+
+class Reach(unittest.TestCase):
+
+    def test_reach_is_least_end(self):
+        stage = Integrator(0.2, *table(0.9, 1.2))
+        self.assertAlmostEqual(stage.reach, 0.9, places=12)
+        stage = Integrator(0.2, *table(1.2, 0.7))
+        self.assertAlmostEqual(stage.reach, 0.7, places=12)
+
+    def test_no_extrapolation(self):
+        # inside: the table's own line; past the reach on either side: nan, never an extension
+        stage = Integrator(0.2, *table(0.9, 1.2, gain=100.0))
+        self.assertAlmostEqual(float(stage.s(0.5)), -0.005, places=12)
+        self.assertTrue(np.isnan(stage.s(0.95)))
+        self.assertTrue(np.isnan(stage.s(-0.95)))
+        self.assertTrue(np.isfinite(stage.step(0.8, 0.1)))
+        self.assertTrue(np.isnan(stage.step(0.85, 1.0)))
+        self.assertTrue(np.isnan(stage.step(-0.85, -1.0)))
+        self.assertTrue(np.isnan(stage.step(np.nan, 0.0)))
+
+    def test_table_not_across_zero_fails(self):
+        with self.assertRaises(ValueError):
+            Integrator(0.2, np.linspace(0.1, 1.0, 21), np.zeros(21))
+
+    def run_levels(self, first, second, levels):
+        runs = [sndr.sweep(first, second, levels, SHORT, points=SHORT_POINTS)]
+        out = sndr.refused(*runs)
+        return runs[0], out, sndr.in_band(runs[0], SHORT, out)[0]
+
+    def test_level_past_reach_refused(self):
+        # x1 peaks near 0.3 at -30 dBFS and near 0.9 at -1 dBFS: a table to 0.6 refuses -1 alone
+        levels = (-30, -10, -1)
+        narrow = Integrator(0.2, *table(0.6, 0.8))
+        wide = Integrator(0.2, *table(2.0, 2.0))
+        run, out, figures = self.run_levels(narrow, Integrator.linear(0.4), levels)
+        _, wide_out, wide_figures = self.run_levels(wide, Integrator.linear(0.4), levels)
+        self.assertEqual(list(out), [False, False, True])
+        self.assertEqual(list(wide_out), [False, False, False])
+        self.assertTrue(np.isnan(figures[2]))
+        # inside the reach the narrow table is the same line: the same figures, to rounding
+        np.testing.assert_allclose(figures[:2], wide_figures[:2], rtol=0, atol=1e-9)
+        self.assertLess(run["x1_peak"][1], 0.6)
+        self.assertGreater(wide_figures[2], 0.0)
+        self.assertEqual(sndr.refused_line(levels, out, run),
+                         "model: levels refused, x1 or x2 past its s(x) table's reach: -1 dBFS (x1)")
+
+    def test_second_integrator_refused(self):
+        levels = (-30, -1)
+        run, out, figures = self.run_levels(Integrator.linear(0.2), Integrator(0.4, *table(0.55, 0.9)),
+                                            levels)
+        self.assertEqual(list(out), [False, True])
+        # x2 leaves first; x1 follows once the decisions stop
+        self.assertLess(run["x2_left"][1], run["x1_left"][1])
+        self.assertIn("-1 dBFS (x2)", sndr.refused_line(levels, out, run))
+
+    def test_refused_in_either_run(self):
+        # runs of 9 cycles: in one, x1 leaves at -3 dBFS (x2 follows); in two, x2 leaves at -1 dBFS
+        one = {"x1_out": np.array([False, True, False]), "x2_out": np.array([False, True, False]),
+               "x1_left": np.array([9, 5, 9]), "x2_left": np.array([9, 6, 9])}
+        two = {"x1_out": np.array([False, False, True]), "x2_out": np.array([False, False, True]),
+               "x1_left": np.array([9, 9, 8]), "x2_left": np.array([9, 9, 3])}
+        self.assertEqual(list(sndr.refused(one, two)), [False, True, True])
+        self.assertEqual(list(sndr.refused(two, one)), [False, True, True])
+        line = "model: levels refused, x1 or x2 past its s(x) table's reach: -3 dBFS (x1), -1 dBFS (x2)"
+        self.assertEqual(sndr.refused_line((-6, -3, -1), sndr.refused(one, two), one, two), line)
+        self.assertEqual(sndr.refused_line((-6, -3, -1), sndr.refused(two, one), two, one), line)
+
+    def test_peak_over_levels_inside(self):
+        # the refused level's value is the largest and must not be taken; both orders
+        self.assertEqual(sndr.peak_inside([-6, -3, -1], [70.0, 75.0, 90.0], [False, False, True]),
+                         (75.0, -3.0))
+        self.assertEqual(sndr.peak_inside([-6, -3, -1], [75.0, 70.0, 90.0], [False, False, True]),
+                         (75.0, -6.0))
+        self.assertEqual(sndr.peak_inside([-6, -3, -1], [90.0, 70.0, 75.0], [True, False, False]),
+                         (75.0, -1.0))
+
+    def test_no_level_inside_fails(self):
+        levels = (-30, -10)
+        _, out, figures = self.run_levels(Integrator(0.2, *table(0.05, 0.05)), Integrator.linear(0.4),
+                                          levels)
+        self.assertEqual(list(out), [True, True])
+        self.assertTrue(np.all(np.isnan(figures)))
+        with self.assertRaises(ValueError):
+            sndr.peak_inside(levels, figures, out)
+
+    def test_replay_past_reach_is_nan(self):
+        u = 0.9 * np.sin(2 * np.pi * np.arange(256) / 64)
+        bits, x1, _ = modulate(u, Integrator.linear(0.2), Integrator.linear(0.4))
+        replayed = replay_first(u[1:], bits[0, 1:], Integrator(0.2, *table(0.5, 0.5)), x1[0, 0])
+        self.assertTrue(np.isnan(replayed[-1]))
+
+
+class SideBySide(unittest.TestCase):
+
+    def test_results_in_order(self):
+        def late(value, delay):
+            time.sleep(delay)
+            return value
+        runs = [(late, "a", 0.3), (late, "b", 0.0), (late, "c", 0.1), (late, "d", 0.0)]
+        self.assertEqual(blocks.side_by_side(runs), ["a", "b", "c", "d"])
+
+    def test_runs_at_once(self):
+        # three runs that each wait for the other two: run one after another they would time out
+        meeting = threading.Barrier(3, timeout=10)
+        self.assertEqual(blocks.side_by_side([(meeting.wait,)] * 3).count(None), 0)
+
+    def test_at_most_jobs_at_once(self):
+        busy, most, lock = [0], [0], threading.Lock()
+
+        def run():
+            with lock:
+                busy[0] += 1
+                most[0] = max(most[0], busy[0])
+            time.sleep(0.05)
+            with lock:
+                busy[0] -= 1
+        blocks.side_by_side([(run,)] * 8)
+        self.assertEqual(most[0], blocks.JOBS)
+
+    def test_every_failure_named(self):
+        def fails(message, kind):
+            raise kind(message)
+        finished = []
+        runs = [(fails, "int1_step: the simulation failed", blocks.BlockRunError),
+                (finished.append, "int2_step"),
+                (fails, "s(x) table: a value is not a number", ValueError)]
+        with self.assertRaises(blocks.BlockRunError) as caught:
+            blocks.side_by_side(runs)
+        self.assertIn("int1_step: the simulation failed", str(caught.exception))
+        self.assertIn("s(x) table: a value is not a number", str(caught.exception))
+        self.assertEqual(finished, ["int2_step"])
+
+    def test_crash_not_hidden(self):
+        def crash():
+            raise KeyError("ratio_p")
+        with self.assertRaises(KeyError):
+            blocks.side_by_side([(crash,), (time.sleep, 0.0)])
 
 
 if __name__ == "__main__":
