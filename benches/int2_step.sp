@@ -3,7 +3,8 @@ int2_step: bd_int2 amplifier gain from a clocked transient ramp, CMFB running
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
 .param tz = {40*tper}
 .param tdr = {50*tper}
-.param tend = {151*tper}
+.param tpush = {160*tper}
+.param tend = {186*tper}
 .options reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 Vdd     vdd    0  {vdd}
@@ -13,9 +14,12 @@ Vmode   mode   0  {mode*vdd}
 * DAC levels at vcm
 Vdp     dp     0  {vcm}
 Vdn     dn     0  {vcm}
-* input a side: 0 until tz, -0.12 V until tdr, then +25 mV; changes in mid-phi2 (bottom plates on dp/dn)
-Vip     inps    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm-0.12} {tdr+tper/4} {vcm-0.12} {tdr+tper/4+1n} {vcm+0.025})
-Vin     inns    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm+0.12} {tdr+tper/4} {vcm+0.12} {tdr+tper/4+1n} {vcm-0.025})
+* input a side: 0 until tz, -0.2 V until tdr, +25 mV until tpush, then +0.1 V; changes in mid-phi2
+* (bottom plates on dp/dn). The ramp crosses the window at about 10 mV a cycle; the strong ends
+* take a leaky amplifier, whose output settles where its summing node meets the input, to about
+* +-0.3 V a side
+Vip     inps    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm-0.2} {tdr+tper/4} {vcm-0.2} {tdr+tper/4+1n} {vcm+0.025} {tpush+tper/4} {vcm+0.025} {tpush+tper/4+1n} {vcm+0.1})
+Vin     inns    0  PWL(0 {vcm} {tz+tper/4} {vcm} {tz+tper/4+1n} {vcm+0.2} {tdr+tper/4} {vcm+0.2} {tdr+tper/4+1n} {vcm-0.025} {tpush+tper/4} {vcm-0.025} {tpush+tper/4+1n} {vcm-0.1})
 * phases: phi2 = clk low first half, phi1 second half; 1 ns edges; p1/p2 start to fall 1 ns
 * before p1d/p2d; 2 ns from p1d/p2d low to the other phase's rise; complements exact inverses
 Vp2     p2s     0  PULSE(0 {vdd} 0 1n 1n {tper/2-5n} {tper})
@@ -55,20 +59,34 @@ run
 * supply current over settled zero-input cycles 30 to 40
 let ta = 30*tp
 let tb = 40*tp
+let iavg = 99
 meas tran iavg avg i(vdd) from=$&ta to=$&tb
+if iavg > 90
+  echo "Error: the supply current was not measured"
+  quit 1
+end
 let idd_ua = -iavg*1e6
-* samples at each phi2 end of the ramp, cycles 51 to 150
-let n = 100
+* samples at each phi2 end of the ramp, cycles 51 to 185
+let n = 135
 let vo = vector(n)
 let vs = vector(n)
 let vc = vector(n)
 let k = 0
 while k < n
   let te = (51 + k)*tp + tp/2 - 5e-9
+  * each measure preset: a failed one keeps its old value
+  let op1 = -99
+  let on1 = -99
+  let sp1 = -99
+  let sn1 = -99
   meas tran op1 find v(outp) at=$&te
   meas tran on1 find v(outn) at=$&te
   meas tran sp1 find v(sp) at=$&te
   meas tran sn1 find v(sn) at=$&te
+  if op1 < -90 | on1 < -90 | sp1 < -90 | sn1 < -90
+    echo "Error: sample $&k: a measure failed"
+    quit 1
+  end
   let vo[k] = (op1 - on1)/2
   let vs[k] = (sp1 - sn1)/2
   let vc[k] = (op1 + on1)/2
@@ -130,8 +148,7 @@ let g0 = -sxx/sxy
 * the least gain over +-0.37 V a side is read only where the ramp crossed all of it, never over
 * part of it. No row judges int2's window (x2 stays within about +-0.27 V a side, and int2_gain is
 * the gain at the balanced output); where a weak amplifier stops the ramp short, the deck prints
-* the ramp's reach and no gain_min_db, and the model extends the s(x) table past the reach by its
-* end slopes
+* the ramp's reach and no gain_min_db, and the model refuses any level whose x2 leaves the reach
 let ramp_low_v = vecmin(vo)
 let ramp_high_v = vecmax(vo)
 let covered = 1

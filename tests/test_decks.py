@@ -112,15 +112,19 @@ class Step(Deck):
         params.update(amplifier_knee=0.3, integrating_cap=self.doubled_cap)
         self.refused(params, "the ramp did not")
 
-    # output CM 5 mV + 20 mV/V x vout: 14 mV at the window's +0.45 V end and 4 mV at the other,
-    # and the reverse; the last sample inside the window is within 20 mV of its edge
+    # output CM 5 mV + 20 mV/V x vout: about 14 mV at the window's +0.45 V end and 4 mV at the
+    # other, and the reverse; read against the CM at the sample nearest each end
+    def assert_cm(self, run, slope):
+        vout = numpy.array([float(row[0]) for row in run.lines("sx")])
+        worst = 1e3 * (0.005 + slope * (vout.max() if slope > 0 else vout.min()))
+        self.assertGreater(worst, 13.0)
+        self.assertAlmostEqual(run.figures["vocm_mv"], worst, delta=0.05)
+
     def test_cm_worst_at_high_end(self):
-        run = self.measured(self.amplifier(100, cm_error=0.005, cm_slope=0.02))
-        self.assertAlmostEqual(run.figures["vocm_mv"], 13.8, delta=0.25)
+        self.assert_cm(self.measured(self.amplifier(100, cm_error=0.005, cm_slope=0.02)), 0.02)
 
     def test_cm_worst_at_low_end(self):
-        run = self.measured(self.amplifier(100, cm_error=0.005, cm_slope=-0.02))
-        self.assertAlmostEqual(run.figures["vocm_mv"], 13.8, delta=0.25)
+        self.assert_cm(self.measured(self.amplifier(100, cm_error=0.005, cm_slope=-0.02)), -0.02)
 
     def test_sx_table(self):
         run = self.measured(self.amplifier(100, cm_error=0.005, cm_slope=0.02))
@@ -171,10 +175,20 @@ class Int2Step(Step, unittest.TestCase):
     def test_window_clipped_output(self):
         self.assert_short_ramp(self.run_deck(self.amplifier(100, limit=0.3)), 0.3)
 
+    # a quarter of the integrator's step (CI four times): the ramp spans about -0.19 to +0.32 V
+    # a side
     def test_window_not_covered(self):
         params = self.amplifier(100, high=10 ** 1.5, low=10 ** 1.5)
-        params.update(amplifier_knee=0.3, integrating_cap=self.doubled_cap)
-        self.assert_short_ramp(self.run_deck(params), 0.25, -0.25)
+        params.update(amplifier_knee=0.3, integrating_cap="2p")
+        self.assert_short_ramp(self.run_deck(params), 0.32, -0.19)
+
+    # a leaky integrator (amplifier gain 10) settles where the summing node meets the input: the
+    # strong ends of the ramp still take it past +-0.3 V a side
+    def test_leaky_amplifier_reach(self):
+        run = self.measured(self.amplifier(10))
+        self.assertAlmostEqual(run.figures["gain_db"], 20.0, delta=self.tolerance_db)
+        self.assertLess(run.figures["ramp_low_v"], -0.3)
+        self.assertGreater(run.figures["ramp_high_v"], 0.3)
 
     def test_ramp_reach_printed(self):
         run = self.measured(self.amplifier(100))
