@@ -85,3 +85,42 @@ def run(bench, standin, target, params, cell=None):
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                 timeout=TIMEOUT)
     return Run(deck, result.returncode, result.stdout)
+
+
+def compose_file(path, target, params):
+    """A deck outside benches/ (path from the project's root), composed as compose() does."""
+    folder, name = os.path.split(path)
+    with open(os.path.join(ROOT, path)) as handle:
+        lines = handle.read().splitlines()
+    last_param = max(i for i, line in enumerate(lines) if line.lower().startswith(".param"))
+    values = dict(CORNER)
+    values.update(params)
+    added = [".param " + " ".join("%s=%s" % (key, value) for key, value in values.items())]
+    if not any(re.match(r"\.include\s+%s\s*$" % re.escape(target), line) for line in lines):
+        added.insert(0, ".include " + target)
+    lines[last_param + 1:last_param + 1] = added
+    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".control")]
+    if len(starts) != 1:
+        raise ValueError("%s: expected one .control block, found %d" % (name, len(starts)))
+    lines.insert(starts[0] + 1, "set num_threads=1")
+    return "\n".join(lines) + "\n"
+
+
+def run_file(path, standin, target, params, cell=None, edit=None):
+    """run() for a deck outside benches/; edit, if given, changes the composed text first."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    deck = compose_file(path, target, params)
+    if edit is not None:
+        deck = edit(deck)
+    name = os.path.basename(path)
+    with tempfile.TemporaryDirectory(prefix="botdelta_%s_" % os.path.splitext(name)[0]) as folder:
+        os.makedirs(os.path.join(folder, os.path.dirname(target)), exist_ok=True)
+        with open(os.path.join(folder, target), "w") as handle:
+            handle.write(standin_text(standin, cell))
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdin=subprocess.DEVNULL,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                timeout=TIMEOUT)
+    return Run(deck, result.returncode, result.stdout)

@@ -48,11 +48,21 @@ while k < ncnt
   let ts = t0 + k*tp + 1e-9
   let tb = t0 + (k + 0.25)*tp
   let te = t0 + (k + 0.5)*tp - 3e-9
+  * each measure preset: a failed one keeps its old value
+  let usp = -99
+  let usn = -99
+  let bsk = -99
+  let xp = -99
+  let xn = -99
   meas tran usp find v(sigp) at=$&ts
   meas tran usn find v(sign) at=$&ts
   meas tran bsk find v(bs) at=$&tb
   meas tran xp find v(xmod.x1p) at=$&te
   meas tran xn find v(xmod.x1n) at=$&te
+  if usp < -90 | usn < -90 | bsk < -90 | xp < -90 | xn < -90
+    echo "Error: cycle $&k: a measure failed"
+    quit 1
+  end
   let ud = usp - usn
   let yk = 0
   if bsk > vsup/2
