@@ -10,6 +10,8 @@
 #   make plots     docs/bd_int1_layout.png from the built layout
 #   make records   the model's long records (61 levels, 2^18 points) at tt and fs_hot, both modes,
 #                  into build/records; their results are in docs/records.md
+#   make crossings the model at the two hot 1.7 V crossings (fs and ff at 1.7 V, 85 C), both modes,
+#                  into build/crossings; their results are in docs/design-notes.md, Crossings
 #   make flow      bd_sinc3 through the stock OpenROAD flow into build/flow, then its four figures
 #   make sim BENCH=name [CORNER=tt]   one bench at one corner while designing
 
@@ -17,7 +19,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 JOBS    ?= $(shell nproc)
 
-.PHONY: install run layout unit records flow test sim plots datasheet pending clean
+.PHONY: install run layout unit records crossings flow test sim plots datasheet pending clean
 
 install:
 	@bash tools/install.sh
@@ -59,6 +61,15 @@ records: layout
 	@for c in $(RECORD_CORNERS); do for m in 0 1; do \
 	  MODEL_RECORD=long signoff sim signoff/botdelta.toml model --corner $$c --at mode=$$m -j 1 \
 	    --out build/records/$${c}_mode_$$m || exit 1; done; done
+
+# fs_hot and ff_hot at 1.7 V: the corner's process and 85 C with the supply of the cold corners;
+# every run is made, and a failed one fails the target at the end
+CROSSING_CORNERS ?= fs_hot ff_hot
+
+crossings: layout
+	@status=0; for c in $(CROSSING_CORNERS); do \
+	  signoff sim signoff/botdelta.toml model --corner $$c --at vdd=1.7 --at mode=0,1 -j 1 \
+	    --out build/crossings/$${c}_vdd_1.7 || status=1; done; exit $$status
 
 sim: layout
 	signoff sim signoff/botdelta.toml $(BENCH) --corner $(CORNER) -j $(JOBS) --out build/signoff/sim_$(BENCH)
