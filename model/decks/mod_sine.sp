@@ -3,7 +3,9 @@ mod_sine: the botdelta modulator on transistors with a sine at half scale, x1 at
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
 .param ncnt = 256
 .param tramp = {20*tper}
-.param tcnt0 = {84*tper}
+* count from cycle 52: the CM loops settle within 0.5 mV by cycle 40 at tt, both modes; the
+* model replays from cycle -1's x1, so the count needs no more start-up than that
+.param tcnt0 = {52*tper}
 .param tend = {tcnt0 + ncnt*tper + tper/4}
 .param amp = {0.5*(vrefp - vrefn)/2}
 .param fin = {1/(ncnt*tper)}
