@@ -40,7 +40,8 @@ def psd_dbfs(bits):
 
 
 def worst_corner(mode):
-    peaks = {corner: records("model", corner, mode, "model_records.npz")["sndr_db"].max()
+    # refused levels hold nan
+    peaks = {corner: np.nanmax(records("model", corner, mode, "model_records.npz")["sndr_db"])
              for corner in CORNERS}
     return min(peaks, key=peaks.get)
 
@@ -53,7 +54,7 @@ def spectra():
             bits = data["peak_bits"]
             frequency = np.arange(len(bits) // 2 + 1) * float(data["fs_hz"]) / len(bits)
             axis.semilogx(frequency[1:], psd_dbfs(bits)[1:], linewidth=0.6,
-                          label=f"{corner}, {data['levels_dbfs'][np.argmax(data['sndr_db'])]:g} dBFS")
+                          label=f"{corner}, {data['levels_dbfs'][np.nanargmax(data['sndr_db'])]:g} dBFS")
         band = float(data["fs_hz"]) / (2 * int(data["osr"]))
         axis.axvline(band, color="grey", linestyle=":", linewidth=0.8)
         axis.set_title(f"{MODE_NAMES[mode]}, model, 2^16 points, Hann")

@@ -32,16 +32,21 @@ The latch regenerates within a few time steps, so at the default reltol the step
 ## int1_step, int2_step
 
 dp = dn = vcm. 40 cycles of zero input let the CMFB settle; a negative input then drives the
-output to about -0.5 V a side, and 100 cycles of a small positive input ramp it through +-0.45 V a
-side at about 10 mV a cycle. The output and the summing nodes are sampled at each phi2 end.
+output to about -0.5 V a side (int2_step: -0.2 V a side for 10 cycles, about -0.6 V at tt), and a
+small positive input ramps it through +-0.45 V a side at about 10 mV a cycle (int1_step: 100 cycles;
+int2_step: 110 cycles of 25 mV, then 26 cycles of +0.1 V). The output and the summing nodes are
+sampled at each phi2 end (int2_step: cycles 51 to 185). A leaky amplifier's output settles where its
+summing node meets the input, so int2_step's strong drive and push take it to about +-0.3 V a side
+(the planted fault int2_group2_pmos_short reaches -0.33 / +0.31 V at fs_hot), while the 25 mV ramp
+crosses the balanced output as before.
 gain_db = 20 log10(-d vout / d vsum) between the two samples around the balanced output;
 gain_min_db is the least neighbour gain over +-0.37 V a side. The lines `sx vout vsum vcm` (a side,
 volts) are the s(x) table for the model. idd_ua is the block's supply current over cycles 30 to 40.
 int1_step stops with an error when the ramp does not reach both -0.37 and +0.37 V a side, since
 int1_window reads gain_min_db. int2_step, whose window no row judges (x2 stays within about +-0.27 V
 a side), prints ramp_low_v and ramp_high_v and then gain_min_db only when the ramp crossed the
-whole window; short of it, it prints no gain_min_db, and the model extends int2's s(x) table past
-the reach by its end slopes.
+whole window; short of it, it prints no gain_min_db, and the model refuses every input level at
+which x2 leaves the reach (section model).
 
 ## int1_start, int2_start, int1_offset
 
@@ -120,7 +125,9 @@ A command bench (`python3 -m model sndr`), run at each corner and mode. It makes
 through the corner's header and cell netlist, in its run folder: int1_step and int2_step for the
 s(x) tables, int1_ratio and model/decks/int2_ratio.sp for CS/CI from charges, and the transient,
 hold and operating-point check of int1_loop followed by a .noise run of the summing nodes
-(default solver; the bench's holds made noiseless). Any failed run ends the bench with an error.
+(default solver; the bench's holds made noiseless). The five runs go side by side, at most three
+at once, each ngspice on one thread in its own folder under $SIGNOFF_DIR; every run is let finish,
+and any failed run ends the bench with an error that names each failed run.
 
 The model (model/) then runs the loop of the charge equations on those parameters: a coherent sine
 on bin 53 (Mode A) or 29 (Mode B) of 2^16 points after 1024 cycles of settling, at 12 levels from
@@ -131,6 +138,13 @@ flicker sequence of the fitted density (white + flicker/f over 100 Hz to 100 kHz
 CS2. ngspice has no periodic noise analysis, so the amplifier's noise is an estimate from .noise
 about the held phi2 point. The seed is signoff's, or 1.
 
+The model never extrapolates s(x). An integrator's reach is the least of its table's two ends; a
+step whose x or x' lies past it gives no number, so a level at which x1 or x2 leaves its reach in
+any cycle (settling included), in the full or the noiseless run, is refused: it gets no SNDR, the
+peak is taken over the levels inside, and a plain line names the refused levels and which
+integrator left first. With no level inside, the bench fails. Step-bench rows closer than 1 mV a
+side to the last row kept are dropped (a leaky amplifier repeats one point where it settles).
+
 | figure | how |
 |---|---|
 | sndr_db, peak_dbfs | the best SNDR over the sweep and its input level |
@@ -140,6 +154,9 @@ about the held phi2 point. The seed is signoff's, or 1.
 | noise_ktc_uv, noise_amp_white_uv, noise_amp_flicker_uv | the in-band parts of e1, from their densities |
 | amp_white_nv_rthz, amp_flicker_corner_hz | the fitted summing-node density |
 | int1_c, int2_c, int1_gain_db, int2_gain_db | the block figures the model took |
+| x1_peak_fs, x2_peak_fs | the largest abs(x1), abs(x2) over the counted cycles at the peak's level |
+| x1_reach_fs, x2_reach_fs | each s(x) table's reach, the least of its two ends (full scale) |
+| levels_refused | the levels refused |
 
 `make records` runs the long record: 61 levels from -60 to 0 dBFS and 2^18 points, at tt and at
 the worst corner of the short records.
@@ -151,6 +168,9 @@ modulator from the supply ramp of mod with one period of a sine at half scale ov
 cycles. For cycles -1 to 255 it prints the input as phi1 ended, the decision in force at mid phi2
 and x1 3 ns before clk rises. The model's int1, on this run's own int1_step and int1_ratio, replays
 the input and bitstream from cycle -1's x1. err_pct = 100 rms(x1_model - x1) / (max x1 - min x1).
+The count starts at cycle 52 of the supply ramp's start: the replay needs only settled common-mode
+loops, which come within 0.5 mV of their final values by cycle 40 at tt in both modes. The deck
+runs side by side with int1_step and int1_ratio. A replay that leaves int1's s(x) table fails.
 
 ## decim_flow
 

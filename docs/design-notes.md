@@ -300,7 +300,124 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    model gives sndr_db 63.9 dB (limit 66), peak at -8 dBFS (`signoff sim signoff/botdelta.toml
    model --corner fs_hot --at mode=0` on a clone of cdadcd3 with the fault's patch applied; the
    run without it gave 71.9 dB at 9908eb4).
+15. **The model extrapolated s(x) past its tables (the design review, "Review of the third
+   landing", E2).** Each integrator extended its step bench's table by the end slopes out to 8 full
+   scales, so a level whose x1 or x2 passed the ramp's reach got a figure from a straight line, and
+   a cell that saturates just past its reach read optimistic. Fix: no extension. A table's reach is
+   the least of its two ends; a step whose x or x' lies past it gives no number, which the loop
+   carries, so a level at which x1 or x2 leaves its reach in any cycle (settling included), in the
+   full or the noiseless run, is refused: it gets no SNDR, the peak is taken over the levels inside,
+   the bench prints x1_reach_fs and x2_reach_fs beside the peaks, levels_refused and a line naming
+   the refused levels, and it fails when no level is inside. On the cells as built the one level
+   refused is -1 dBFS, where x1 leaves int1's table (int1_step keeps rows within +-0.45 V a side);
+   the peaks stay inside both reaches at tt and fs_hot (`signoff sim signoff/botdelta.toml model
+   --corner C --at mode=M -j 1` on copies of 37aed75 and 17c138d):
 
+   | corner, mode | sndr_db, peak at 37aed75 | sndr_db, peak at 17c138d | x1 peak / reach | x2 peak / reach | refused |
+   |---|---|---|---|---|---|
+   | tt, A | 79.92 dB, -3 dBFS | 79.92 dB, -3 dBFS | 0.926 / 1.100 | 0.626 / 1.104 | -1 dBFS (x1) |
+   | tt, B | 85.29 dB, -6 dBFS | 85.29 dB, -6 dBFS | 0.739 / 1.104 | 0.570 / 1.101 | -1 dBFS (x1) |
+   | fs_hot, A | 71.86 dB, -12 dBFS | 72.47 dB, -10 dBFS | 0.539 / 0.979 | 0.504 / 1.106 | -1 dBFS (x1) |
+   | fs_hot, B | 77.83 dB, -12 dBFS | 77.77 dB, -12 dBFS | 0.476 / 0.989 | 0.485 / 1.098 | -1 dBFS (x1) |
+
+   The fs_hot, Mode A figure moved by 0.6 dB with no level refused near its peak: int2's new table
+   (item 16) matches the old one within 0.003 mV of s inside +-0.2 V a side and 0.09 mV inside
+   +-0.3 V (x2 stays within about 0.25 V a side), yet the loop there is distortion-limited and
+   tonal, and single levels moved by up to 1 dB (-20 dBFS 61.41 to 60.37 dB, -10 dBFS 71.47 to
+   72.47 dB). The model's SNDR at fs_hot carries about 1 dB of such scatter for
+   changes of its tables far below what a bench resolves.
+16. **int2_step's ramp input could not simply be raised.** A leaky amplifier's output settles
+   where its summing node meets the input, so its ramp's reach is set by the input, not the ramp's
+   length: the fault int2_group2_pmos_short stopped at -0.26 / +0.19 V a side at fs_hot (item 14).
+   On a copy of 37aed75 with the fault's patch and the deck's inputs as parameters (fs_hot, Mode A;
+   copies not kept), a ramp input of 35, 45, 80 and 150 mV a side reached +0.217, +0.238, +0.290
+   and +0.365 V, and the -0.12 V drive left the low end at -0.23 to -0.26 V (-0.25 V of drive gave
+   -0.36 V). The real cell's output moves about 0.4 times the input a cycle, so from 60 mV on fewer
+   than 6 samples fall within 50 mV of the balanced output and gain_db has no reading (the deck
+   stopped at 60 mV). Fix: -0.2 V of drive for 10 cycles, the 25 mV ramp for 110 cycles, then a
+   push of +0.1 V for 26 cycles, sampled to cycle 185. The real cell still crosses the balanced
+   output at about 10 mV a cycle; the fault's ramp now reaches -0.33 / +0.31 V a side at fs_hot and
+   -0.48 / +0.49 V at tt, Mode A (it reached -0.26 / +0.19 and -0.37 / +0.33 V). Where the leaky
+   amplifier settles its samples repeat one point, which broke the table's rising x: the model now
+   drops rows closer than 1 mV a side to the last one kept. Each sample's measures are preset and
+   checked. The real bd_int2 (`signoff sim signoff/botdelta.toml int2_step --corner C -j 1` on
+   copies of 37aed75 and be3992e, run side by side):
+
+   | corner, mode | gain_db at 37aed75 | gain_db at be3992e | ramp at 37aed75 (V a side) | ramp at be3992e (V a side) |
+   |---|---|---|---|---|
+   | tt, A | 45.994 | 45.995 | -0.454 / +0.498 | -0.624 / +0.675 |
+   | tt, B | 45.329 | 45.326 | -0.454 / +0.496 | -0.613 / +0.653 |
+   | fs_hot, A | 44.129 | 44.129 | -0.412 / +0.420 | -0.543 / +0.580 |
+   | fs_hot, B | 43.007 | 43.004 | -0.399 / +0.401 | -0.515 / +0.545 |
+
+   gain_db moved by at most 0.003 dB. Two figures no row judges moved: gain_min_db by -0.28 to
+   +0.31 dB (its four-sample spans now sit at other points of the curve; 41.11 to 41.42 dB at tt,
+   Mode A) and vocm_mv at fs_hot, Mode A from 21.4 to 29.5 mV after the deeper drive. The four
+   runs took 84.3 s of CPU against 65.3 s (user + sys, 1.29 times).
+17. **mod_sine printed a record with a dead x1.** On a stand-in of bd_mod whose x1 nets are
+   renamed (tests/cases/mod_record_renamed.spice), ngspice exited 0 and printed every record with
+   its x1 field empty: a failed `meas` keeps its old value or leaves none. model/match.py refused
+   the rows, but the deck itself passed. Fix: each measure of a cycle is preset to -99, and the
+   deck stops with "Error: cycle k: a measure failed". tests/test_match.py reads the deck's record
+   on a stand-in with known decisions and x1 (tests/cases/mod_record.spice) in both modes.
+18. **model_match spent 84 cycles before its count (the design review, "Review of the third
+   landing", E8).** The replay starts from the transistor's x1 at cycle -1, so the count needs only
+   settled common-mode loops. A diagnostic copy of mod_sine printing the CM of x1 and x2 and both
+   vctl at each phi2 end (tt, both modes, cells of 37aed75; not kept) put all four within 0.5 mV of
+   their values at cycles 90 to 99 from cycle 40 on, and within 0.3 mV from 44. The count now starts
+   at cycle 52; the supply ramp, the deck's tolerance and steps and the 256 counted cycles are
+   unchanged. `signoff sim signoff/botdelta.toml model_match --corner tt --at mode=M -j 1` on copies
+   of 37aed75 (count from 84) and 17c138d (count from 52), side by side (the old run started when
+   the new one's int1 decks had finished, to keep three ngspice at once):
+
+   | mode | count from | err_pct | x1_swing_fs | ones | rms x1 | largest abs error | mean error | CPU (user + sys) | wall |
+   |---|---|---|---|---|---|---|---|---|---|
+   | A | 84 | 0.2839 | 1.3892 | 128 | 0.3711 | 0.0076 | 0.00165 | 365.1 s | 371.6 s |
+   | A | 52 | 0.2893 | 1.3572 | 127 | 0.3695 | 0.0076 | 0.00164 | 329.4 s | 295.8 s |
+   | B | 84 | 0.1757 | 1.3827 | 128 | 0.3712 | 0.0041 | 0.00202 | 375.2 s | 401.5 s |
+   | B | 52 | 0.1726 | 1.3473 | 128 | 0.3709 | 0.0040 | 0.00188 | 338.7 s | 320.9 s |
+
+   The counted input is the same (within 3e-5 of full scale); the bit patterns are not (36 % and
+   35 % of decisions equal), since the loop's state at the count depends on its history, so the
+   records compare by their figures, not bit by bit. Counts from 44 and 64 (Mode A, the diagnostic
+   copy on the int1 tables of the run at 37aed75) gave err_pct 0.2830 and 0.2845 % and swings 1.389
+   and 1.386: the spread of a settled start. CPU 0.90 of the old in both modes; wall 0.80 with the
+   int1 decks beside the modulator.
+19. **The model's block runs went one after another (E8).** int1_step, the noise run, int2_step and
+   both ratio decks now run side by side, at most three at once, each ngspice on one thread in its
+   own folder; every run is let finish and a failure names each failed run (the fs crossing at
+   1.7 V, Mode A, below ended this way). `signoff sim signoff/botdelta.toml model --corner C --at
+   mode=M -j 1` on copies of 37aed75 and 17c138d, one after the other in one script (both at once
+   would have run four ngspice):
+
+   | corner, mode | wall at 37aed75 | wall at 17c138d | CPU at 37aed75 | CPU at 17c138d |
+   |---|---|---|---|---|
+   | tt, A | 101.0 s | 56.6 s | 98.7 s | 105.5 s |
+   | tt, B | 101.4 s | 58.3 s | 98.0 s | 109.6 s |
+   | fs_hot, A | 110.5 s | 61.7 s | 109.0 s | 119.2 s |
+   | fs_hot, B | 109.1 s | 60.9 s | 108.6 s | 117.1 s |
+
+   Wall 0.56, CPU (user + sys) 1.09 of the old: int2_step's longer ramp (item 16) and three runs
+   at once on a machine shared with other simulations. int1_step (about 35 s alone) now sets the
+   wall time of the block runs.
+20. **What catches int2_group2_pmos_short (E2).** `signoff sim signoff/botdelta.toml model
+   --corner C --at mode=0 -j 1` on a copy of 17c138d with the fault's patch applied:
+
+   | corner | sndr_db | peak | int2_gain_db | x1 peak / reach | x2 peak / reach | refused |
+   |---|---|---|---|---|---|---|
+   | tt | 74.93 | -4.5 dBFS | 25.66 | 0.822 / 1.100 | 0.556 / 1.116 | -1 dBFS (x1) |
+   | ss_cold | 74.35 | -3 dBFS | 33.60 | 0.935 / 1.106 | 0.605 / 1.055 | -1 dBFS (x1) |
+   | sf_cold | 76.73 | -3 dBFS | 28.28 | 0.934 / 1.100 | 0.604 / 1.059 | -1 dBFS (x1) |
+   | ff_hot | 70.63 | -8 dBFS | 22.96 | 0.625 / 1.071 | 0.479 / 0.914 | -1 dBFS (x1) |
+   | fs_hot | 64.26 | -8 dBFS | 21.82 | 0.623 / 0.979 | 0.458 / 0.781 | -1 dBFS (x1) |
+
+   sndr_a (66 dB) fails at fs_hot alone, by a figure computed inside both tables. The cause is the
+   leak: int2's gain at fs_hot, Mode A falls to 21.8 dB (44.1 dB on the real cell), the second
+   integrator leaks and the noise-shaping zero leaves DC; the noiseless loop alone reads 63.9 dB
+   (73.0 dB on the real cell), so noise plays no part. In Mode B group 2 is off and the fault does
+   not act (int2_step 43.0 dB at fs_hot, Mode B). With int2_step as at 37aed75 the same copy gives
+   63.85 dB at -8 dBFS with x2's reach 0.467 and -6 to -1 dBFS refused for x2: the short ramp did
+   not make the fault, the leak did. The margin is 1.7 dB, against the scatter of item 15.
 
 ## Crossings
 
@@ -327,3 +444,25 @@ Every block works at the crossings. The one miss is int1_window at the hot corne
 11), 3.6 to 4.8 dB lower than at 1.9 V; it is listed under that row, not made an own row. At ss and
 sf with 1.9 V, signoff judged dac_short "not measured" (3.1e-6 and 2.6e-5 uA, which it reads as a
 unit slip); the deck prints microamperes, and these are leakage currents of picoamperes.
+
+### The model at the hot 1.7 V crossings
+
+The model at fs and ff with 1.7 V, 85 C (the design review, "Review of the third landing", E4),
+both modes: `make crossings` at commit 17c138d, which runs `signoff sim signoff/botdelta.toml model
+--corner C --at vdd=1.7 --at mode=0,1 -j 1` for C = fs_hot and ff_hot into build/crossings. The
+composed header of each run sets `.param vdd=1.7` and `.temp 85`, and every block deck of the model
+includes it after its own lines. bd_int1 extracted, bd_int2 from its netlist.
+
+| crossing, mode | sndr_db (limit) | peak | x1 peak / reach | x2 peak / reach | refused | int1_gain_db | int2_gain_db |
+|---|---|---|---|---|---|---|---|
+| fs 1.7 V, A | none (66 dB) | none | none | none | none | none | none |
+| fs 1.7 V, B | 75.91 (72 dB) | -15 dBFS | 0.400 / 0.929 | 0.459 / 1.103 | -1 dBFS (x1) | 44.36 | 42.06 |
+| ff 1.7 V, A | 72.84 (66 dB) | -10 dBFS | 0.542 / 1.026 | 0.503 / 1.102 | -1 dBFS (x1) | 45.96 | 44.60 |
+| ff 1.7 V, B | 78.72 (72 dB) | -12 dBFS | 0.472 / 1.026 | 0.483 / 1.103 | -1 dBFS (x1) | 45.63 | 43.21 |
+
+At fs with 1.7 V, Mode A, the model gives no figure: its int1_step run stopped with "the ramp did
+not reach +-0.37 V a side (it ran from -0.405599 to 0.368692 V)", so bd_int1's output saturates at
+0.369 V a side there (0.92 of full scale), the same ceiling as int1_window's open row (bd_int1 item
+11), and the model fails rather than run on a table int1_step refuses. The other three runs meet
+their rows, with x1 and x2 inside their tables at the peak, and only -1 dBFS refused (x1 past
+int1's table).
