@@ -52,44 +52,17 @@ def standin_text(standin, cell):
 
 def compose(bench, target, params):
     """The bench as signoff runs it: corner parameters after the deck's own, the block included, one thread."""
-    with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
-        lines = handle.read().splitlines()
-
-    last_param = max(i for i, line in enumerate(lines) if line.lower().startswith(".param"))
-    values = dict(CORNER)
-    values.update(params)
-    added = [".param " + " ".join("%s=%s" % (name, value) for name, value in values.items())]
-    if not any(re.match(r"\.include\s+%s\s*$" % re.escape(target), line) for line in lines):
-        added.insert(0, ".include " + target)
-    lines[last_param + 1:last_param + 1] = added
-
-    starts = [i for i, line in enumerate(lines) if line.lower().startswith(".control")]
-    if len(starts) != 1:
-        raise ValueError("%s: expected one .control block, found %d" % (bench, len(starts)))
-    lines.insert(starts[0] + 1, "set num_threads=1")
-    return "\n".join(lines) + "\n"
+    return compose_file(os.path.join("benches", bench + ".sp"), target, params)
 
 
 def run(bench, standin, target, params, cell=None):
     """Runs the bench on a stand-in at target (a path in a fresh folder) with ngspice -b."""
-    if shutil.which("ngspice") is None:
-        raise RuntimeError("ngspice is not on PATH")
-    deck = compose(bench, target, params)
-    with tempfile.TemporaryDirectory(prefix="botdelta_%s_" % bench) as folder:
-        os.makedirs(os.path.join(folder, os.path.dirname(target)), exist_ok=True)
-        with open(os.path.join(folder, target), "w") as handle:
-            handle.write(standin_text(standin, cell))
-        with open(os.path.join(folder, bench + ".sp"), "w") as handle:
-            handle.write(deck)
-        result = subprocess.run(["ngspice", "-b", bench + ".sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                                timeout=TIMEOUT)
-    return Run(deck, result.returncode, result.stdout)
+    return run_file(os.path.join("benches", bench + ".sp"), standin, target, params, cell)
 
 
-def compose_file(deck, target, params):
-    """As compose, for a deck at any path in the project (deck relative to the root, as model/decks/...)."""
-    with open(os.path.join(ROOT, deck)) as handle:
+def compose_file(path, target, params):
+    """A deck at any path from the project's root (benches/, model/decks/), composed as signoff does."""
+    with open(os.path.join(ROOT, path)) as handle:
         lines = handle.read().splitlines()
 
     last_param = max(i for i, line in enumerate(lines) if line.lower().startswith(".param"))
@@ -102,27 +75,29 @@ def compose_file(deck, target, params):
 
     starts = [i for i, line in enumerate(lines) if line.lower().startswith(".control")]
     if len(starts) != 1:
-        raise ValueError("%s: expected one .control block, found %d" % (deck, len(starts)))
+        raise ValueError("%s: expected one .control block, found %d" % (path, len(starts)))
     lines.insert(starts[0] + 1, "set num_threads=1")
     return "\n".join(lines) + "\n"
 
 
-def run_file(deck, standins, target, params, cell=None):
-    """As run, for a deck at any path; standins is one case file or a list of them, written one after
-    another at target."""
+def run_file(path, standins, target, params, cell=None, edit=None):
+    """Runs a deck on stand-ins written one after another at target (a path in a fresh folder);
+    edit, if given, changes the composed text first."""
     if shutil.which("ngspice") is None:
         raise RuntimeError("ngspice is not on PATH")
     if isinstance(standins, str):
         standins = [standins]
-    text = compose_file(deck, target, params)
-    name = os.path.splitext(os.path.basename(deck))[0]
-    with tempfile.TemporaryDirectory(prefix="botdelta_%s_" % name) as folder:
+    deck = compose_file(path, target, params)
+    if edit is not None:
+        deck = edit(deck)
+    name = os.path.basename(path)
+    with tempfile.TemporaryDirectory(prefix="botdelta_%s_" % os.path.splitext(name)[0]) as folder:
         os.makedirs(os.path.join(folder, os.path.dirname(target)), exist_ok=True)
         with open(os.path.join(folder, target), "w") as handle:
             handle.write("\n".join(standin_text(standin, cell) for standin in standins))
-        with open(os.path.join(folder, name + ".sp"), "w") as handle:
-            handle.write(text)
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdin=subprocess.DEVNULL,
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(deck)
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdin=subprocess.DEVNULL,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                 timeout=TIMEOUT)
-    return Run(text, result.returncode, result.stdout)
+    return Run(deck, result.returncode, result.stdout)

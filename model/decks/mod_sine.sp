@@ -3,7 +3,9 @@ mod_sine: the botdelta modulator on transistors with a sine at half scale, x1 at
 .param tper = {mode == 0 ? 390.625n : 3.90625u}
 .param ncnt = 256
 .param tramp = {20*tper}
-.param tcnt0 = {84*tper}
+* count from cycle 52: the CM loops settle within 0.5 mV by cycle 40 at tt, both modes; the
+* model replays from cycle -1's x1, so the count needs no more start-up than that
+.param tcnt0 = {52*tper}
 .param tend = {tcnt0 + ncnt*tper + tper/4}
 .param amp = {0.5*(vrefp - vrefn)/2}
 .param fin = {1/(ncnt*tper)}
@@ -48,11 +50,21 @@ while k < ncnt
   let ts = t0 + k*tp + 1e-9
   let tb = t0 + (k + 0.25)*tp
   let te = t0 + (k + 0.5)*tp - 3e-9
+  * each measure preset: a failed one keeps its old value
+  let usp = -99
+  let usn = -99
+  let bsk = -99
+  let xp = -99
+  let xn = -99
   meas tran usp find v(sigp) at=$&ts
   meas tran usn find v(sign) at=$&ts
   meas tran bsk find v(bs) at=$&tb
   meas tran xp find v(xmod.x1p) at=$&te
   meas tran xn find v(xmod.x1n) at=$&te
+  if usp < -90 | usn < -90 | bsk < -90 | xp < -90 | xn < -90
+    echo "Error: cycle $&k: a measure failed"
+    quit 1
+  end
   let ud = usp - usn
   let yk = 0
   if bsk > vsup/2
