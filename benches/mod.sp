@@ -8,7 +8,7 @@ mod: the botdelta modulator on transistors from a supply ramp, ones density, pow
 * forced time points across p1's rise
 .param tfs = 3.4n
 .param tfe = {tfs + 3.8n}
-.options reltol=1e-3
+.options reltol=1e-3 method=gear
 .options klu
 
 * supply ramp; references, vcm and the input follow it, so no pin rises above vdd

@@ -38,8 +38,10 @@ def expected(mode):
 
 class Record(unittest.TestCase):
 
-    def run_deck(self, mode=0, standin="mod_record.spice", edit=None):
-        return compose.run_file(DECK, standin, TARGET, {"period": PERIOD[mode], "mode": mode}, edit=edit)
+    # the stand-in's p1 rises 0.1 to 0.9 ns after clock_delay; 5 ns is mid-window
+    def run_deck(self, mode=0, standin="mod_record.spice", edit=None, clock_delay=5e-9):
+        params = {"period": PERIOD[mode], "mode": mode, "clock_delay": clock_delay}
+        return compose.run_file(DECK, standin, TARGET, params, edit=edit)
 
     def read(self, run):
         self.assertEqual(run.returncode, 0, run.tail())
@@ -112,6 +114,22 @@ class Record(unittest.TestCase):
         self.assertNotEqual(garbled, log)
         with self.assertRaises(blocks.BlockRunError):
             match.transistor_record(garbled)
+
+    def assert_refused(self, run, message):
+        self.assertNotEqual(run.returncode, 0, run.tail())
+        self.assertTrue(any(line.startswith("Error:") and message in line for line in run.log.splitlines()),
+                        run.tail())
+        self.assertEqual(run.lines("rec"), [], "a record printed where the run should have stopped")
+
+    # the forced time points run from 3.4 to 7.2 ns after clk starts to rise
+    def test_p1_inside_forced_window(self):
+        self.assert_known(self.read(self.run_deck(clock_delay=6.2e-9)))
+
+    def test_p1_rises_early(self):
+        self.assert_refused(self.run_deck(clock_delay=3.2e-9), "forced time points")
+
+    def test_p1_rises_late(self):
+        self.assert_refused(self.run_deck(clock_delay=6.5e-9), "forced time points")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,11 @@ mod_sine: the botdelta modulator on transistors with a sine at half scale, x1 at
 .param tend = {tcnt0 + ncnt*tper + tper/4}
 .param amp = {0.5*(vrefp - vrefn)/2}
 .param fin = {1/(ncnt*tper)}
-.options reltol=1e-4
+* forced time points across p1's rise, as in mod
+.param tfs = 3.4n
+.param tfe = {tfs + 3.8n}
+.options reltol=1e-3 method=gear
+.options klu
 
 * supply ramp; references, vcm and the input follow it, so no pin rises above vdd
 Vdd     vdd    0  PWL(0 0 {tramp} {vdd})
@@ -33,15 +37,58 @@ Bmode   mode   0  V = {mode}*v(vdd)
 Xmod    inp inn vrefp vrefn vcm clk mode bs vdd vss  bd_mod
 .include top/bd_mod.spice
 
-.tran {tper/200} {tend} 0 {tper/100}
+* the latch regenerates within a few time steps: time points every 200 ps from tfs to tfe after
+* clk starts to rise, so that x2, not the step, decides
+Vfp1    fp1    0  PULSE(0 1 {tper/2 + tfs} 200p 200p 200p {tper})
+Vfp2    fp2    0  PULSE(0 1 {tper/2 + tfs + 800p} 200p 200p 200p {tper})
+Vfp3    fp3    0  PULSE(0 1 {tper/2 + tfs + 1.6n} 200p 200p 200p {tper})
+Vfp4    fp4    0  PULSE(0 1 {tper/2 + tfs + 2.4n} 200p 200p 200p {tper})
+Vfp5    fp5    0  PULSE(0 1 {tper/2 + tfs + 3.2n} 200p 200p 200p {tper})
+
+.tran {tper/200} {tend} 0 {tper/25}
 .csparam tp = {tper}
 .csparam t0 = {tcnt0}
 .csparam ncnt = {ncnt}
 .csparam vsup = {vdd}
+.csparam tw0 = {tfs}
+.csparam tw1 = {tfe}
 
 .control
-save v(bs) v(xmod.x1p) v(xmod.x1n) v(sigp) v(sign)
+save v(bs) v(xmod.x1p) v(xmod.x1n) v(sigp) v(sign) v(xmod.p1)
 run
+
+* p1's rise, 10 % to 90 % of the supply, inside the forced window in every cycle after the ramp
+let vlo = 0.1*vsup
+let vhi = 0.9*vsup
+let early = 1
+let late = -1
+let k = 20
+let kend = floor(t0/tp) + ncnt
+while k < kend
+  let tk = (k + 0.5)*tp
+  let tk0 = tk - 1e-9
+  let r10 = -99
+  let r90 = -99
+  meas tran r10 when v(xmod.p1)=$&vlo rise=1 td=$&tk0
+  meas tran r90 when v(xmod.p1)=$&vhi rise=1 td=$&tk0
+  if r10 < tk0 | r90 < tk0 | r90 > tk + tp/4
+    echo "Error: p1 did not rise in cycle $&k"
+    quit 1
+  end
+  if r10 - tk < early
+    let early = r10 - tk
+  end
+  if r90 - tk > late
+    let late = r90 - tk
+  end
+  let k = k + 1
+end
+if early < tw0 | late > tw1
+  let p1_early_ns = early*1e9
+  let p1_late_ns = late*1e9
+  echo "Error: p1 rose from $&p1_early_ns to $&p1_late_ns ns after clk, outside the forced time points ($&tw0 to $&tw1)"
+  quit 1
+end
 
 * cycle k: phi2 from t0 + k tp takes the input sampled as phi1 ended there and the decision in
 * force at mid phi2; x1 is read 3 ns before clk rises; cycle -1 gives the replay its start

@@ -4,9 +4,15 @@
 * cycle n runs from n period to (n + 1) period, phi2 (clk low) in its first half
 BN      n      0      V = floor(time/({period}))
 
-* the decision made at clk's rise in cycle m reaches bs 2 ns later: 1 where mod(m, 3) = 0 or
+* p1 follows clk by clock_delay, through a matched line
+BCK     ckb    0      V = v(clk)
+TCK     ckb    0      ckd    0      Z0=50 TD={clock_delay}
+RCK     ckd    0      50
+BP1     p1     0      V = v(ckd)
+
+* the decision made at p1's rise in cycle m reaches bs 2 ns later: 1 where mod(m, 3) = 0 or
 * mod(m, 5) = 1. n and m are node voltages, so every test on them keeps half a cycle of margin
-BM      m      0      V = floor((time - 2e-9)/({period}) - 0.5)
+BM      m      0      V = floor((time - 2e-9 - ({clock_delay}))/({period}) - 0.5)
 BD3     d3     0      V = v(m) - 3*floor((v(m) + 0.5)/3)
 BD5     d5     0      V = v(m) - 5*floor((v(m) + 0.5)/5)
 BDM     dm     0      V = ((abs(v(d3)) < 0.5) || (abs(v(d5) - 1) < 0.5) ? 1 : 0)
