@@ -81,9 +81,12 @@ class Sweep(unittest.TestCase):
         np.testing.assert_allclose(x2[0], reference[2], atol=1e-9)
 
         swept = sndr.sweep(Integrator.linear(0.2, gain1), Integrator.linear(0.4, gain2), [level], setting)
+        out = sndr.refused(swept)
+        self.assertFalse(out.any())
+        values, _ = sndr.in_band(swept, setting, out)
         band = sndr.POINTS // (2 * setting["osr"])
         expected = reference_sndr(reference[0, sndr.SETTLE:], setting["signal_bin"], band)
-        self.assertAlmostEqual(float(swept["sndr_db"][0]), expected, delta=0.01)
+        self.assertAlmostEqual(float(values[0]), expected, delta=0.01)
         return expected
 
     def test_ideal_mode_a(self):
@@ -98,7 +101,10 @@ class Sweep(unittest.TestCase):
     # the review's figure for the noise-free loop: its peak over the sweep's levels
     def test_ideal_peak(self):
         swept = sndr.sweep(Integrator.linear(0.2), Integrator.linear(0.4), sndr.LEVELS_DBFS, sndr.MODES[0])
-        value, level = sndr.spectrum.peak(sndr.LEVELS_DBFS, swept["sndr_db"])
+        out = sndr.refused(swept)
+        self.assertFalse(out.any())
+        values, _ = sndr.in_band(swept, sndr.MODES[0], out)
+        value, level = sndr.peak_inside(sndr.LEVELS_DBFS, values, out)
         self.assertAlmostEqual(value, 80.28, delta=0.05)
         self.assertEqual(level, -3)
 

@@ -484,6 +484,93 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    not act (int2_step 43.0 dB at fs_hot, Mode B). With int2_step as at 37aed75 the same copy gives
    63.85 dB at -8 dBFS with x2's reach 0.467 and -6 to -1 dBFS refused for x2: the short ramp did
    not make the fault, the leak did. The margin is 1.7 dB, against the scatter of item 18.
+24. **The modulator bench took most of CI (E8).** The deck ran at reltol 1e-4 everywhere, only
+   because the latch regenerates within a few steps across p1's rise (item 6), and the 20 runs took
+   about 25 minutes each with eight at once. Fix: time points forced across p1's rise, a guard, and
+   a cheaper tolerance elsewhere. Five dummy pulse sources put a time point every 200 ps from 3.4 to
+   7.2 ns after clk starts to rise, the deck stops with an error when p1's rise (10 % to 90 % of
+   the supply) leaves that window in any cycle after the ramp, and it runs at reltol 1e-3 with gear
+   integration, KLU and a maximum step of tper/25. mod_sine (model_match) takes the same setting.
+   Every run below is `signoff sim` on a copy of signoff/botdelta.toml whose mod deck is a copy of
+   benches/mod.sp as named, one ngspice thread a run, at most eight at once on this machine.
+
+   The window, from the corners where p1 is fastest (ff_hot) and slowest (ss_cold). A first window
+   of 4 to 7 ns (four sources, a draft of the deck of 2b33490) stopped ff_hot, Mode A at its guard,
+   since p1 rose there from 3.84 ns. With 3.4 to 7.2 ns (copies of the deck of 2b33490 that also
+   print the latch's decision time in each counted cycle, xin = -0.5):
+
+   | corner, mode | p1's rise | latch decides |
+   |---|---|---|
+   | ff_hot, A | 4.13 to 4.51 ns | 4.32 to 4.62 ns |
+   | ff_hot, B | 3.87 to 4.88 ns | 4.13 to 4.88 ns |
+   | ss_cold, A | 6.00 to 6.64 ns | 6.28 to 6.72 ns |
+   | ss_cold, B | 5.62 to 6.88 ns | 5.88 to 7.13 ns |
+
+   The window leaves 0.47 ns before the earliest rise and 0.32 ns after the latest, and every
+   decision falls inside it. The maximum step, at sf_cold, Mode A, xin = -0.5, where the review
+   found the step deciding: tper/12, tper/25 and tper/50 gave 64 ones each, no wrong decision,
+   output CMs within 0.5 mV of one another, and 114, 118 and 124 s of CPU (trapezoidal, reltol
+   1e-3, deck of 2b33490 and copies). tper/25 is kept.
+
+   The first setting, trapezoidal integration at reltol 1e-3 (deck of 2b33490), kept every decision
+   with x2 at all 20 points in about a third of the old CPU (ss_cold, Mode A, with the first window:
+   129 s against 375 s for the deck of 37aed75, side by side), but it moved int2's output CM: int2_vocm read 4.9 / 4.7
+   mV at ff_hot, Mode A (xin = -0.5 / +0.5) against 12.4 / 12.5 mV at reltol 1e-4, and 3.4 mV low
+   at fs_hot, Mode A. Copies of the deck of 15b73dc at ff_hot, Mode A, xin = 0.5, each printing
+   int2's output CM at every counted phi2 end, in two groups of four side by side:
+
+   | setting | int2_vocm_mv | mean CM offset | CPU |
+   |---|---|---|---|
+   | deck of 37aed75 (trapezoidal, reltol 1e-4, no forced points) | 12.48 | 12.37 mV | 291 s |
+   | forced points, trapezoidal, reltol 1e-3 | 4.68 | 2.29 mV | 122 s |
+   | the same without KLU | 4.68 | 2.29 mV | 141 s |
+   | forced points, trapezoidal, reltol 1e-4 | 13.50 | 12.41 mV | 234 s |
+   | forced points, trapezoidal, reltol 2e-4 | 13.06 | 12.27 mV | 233 s |
+   | forced points, trapezoidal, reltol 3e-4 | 12.71 | 12.28 mV | 207 s |
+   | forced points, trapezoidal, reltol 1e-3, trtol 1 | 13.03 | 12.38 mV | 241 s |
+   | forced points, gear, reltol 1e-3 | 12.13 | 11.68 mV | 189 s |
+
+   The offset follows the local truncation error (trtol alone restores it), not the Newton
+   tolerance, so trapezoidal integration's charge error on the small refresh capacitors of int2's
+   CMFB, integrated by that loop, is the likely cause. KLU gives the same figures as Sparse 1.3 in
+   0.87 of its CPU. Gear at reltol 1e-3 is the cheapest of these that holds the old figures (189 s
+   against the old deck's 291 s in the groups above).
+
+   The new setting against the old at every corner, both modes and both inputs: `signoff sim
+   CONFIG mod -j 4` with the deck of b5bfc9f, against the figures of the review's CI run at 37aed75
+   (reltol 1e-4, Sparse 1.3). That run's ones_density gives only the distance from the ideal count,
+   so an old count reads "63 or 65" where it was one off; the old deck was run again at tt (both
+   modes at xin = -0.5, Mode A at +0.5) and at fs_hot, Mode B to settle the sign, and those counts
+   are given alone. Power has an old figure at tt only, where its rows run.
+
+   | corner | mode | xin | ones, old / new | power, old / new (uW) | int1_vocm, old / new (mV) | int2_vocm, old / new (mV) | wrong decisions | p1's rise (ns) |
+   |---|---|---|---|---|---|---|---|---|
+   | tt | A | -0.5 | 65 / 65 | 39.74 / 39.64 (-0.25 %) | 7.64 / 7.66 | 10.88 / 10.99 | 0 | 4.76 to 5.26 |
+   | tt | A | +0.5 | 191 / 191 | 39.76 / 39.66 (-0.27 %) | 8.28 / 8.28 | 10.89 / 11.07 | 0 | 4.75 to 5.26 |
+   | tt | B | -0.5 | 65 / 65 | 4.55 / 4.54 (-0.19 %) | 4.42 / 4.43 | 2.97 / 2.75 | 0 | 4.62 to 5.63 |
+   | tt | B | +0.5 | 191 or 193 / 192 | 4.55 / 4.54 (-0.21 %) | 5.10 / 5.10 | 2.97 / 2.74 | 0 | 4.62 to 5.63 |
+   | ss_cold | A | -0.5 | 64 / 64 | - / 24.47 | 20.42 / 20.18 | 10.65 / 11.24 | 0 | 5.91 to 6.56 |
+   | ss_cold | A | +0.5 | 192 / 192 | - / 24.49 | 19.41 / 19.17 | 10.79 / 11.10 | 0 | 5.91 to 6.47 |
+   | ss_cold | B | -0.5 | 64 / 64 | - / 2.90 | 8.01 / 7.84 | 7.64 / 7.62 | 0 | 5.87 to 6.88 |
+   | ss_cold | B | +0.5 | 191 or 193 / 192 | - / 2.90 | 7.44 / 7.25 | 7.50 / 7.56 | 0 | 5.87 to 6.88 |
+   | ff_hot | A | -0.5 | 63 or 65 / 64 | - / 62.44 | 19.73 / 19.73 | 12.41 / 12.45 | 0 | 3.96 to 4.44 |
+   | ff_hot | A | +0.5 | 192 / 192 | - / 62.49 | 20.56 / 20.53 | 12.48 / 12.13 | 0 | 3.96 to 4.44 |
+   | ff_hot | B | -0.5 | 64 / 64 | - / 8.28 | 11.56 / 11.61 | 5.29 / 5.02 | 0 | 3.87 to 4.88 |
+   | ff_hot | B | +0.5 | 192 / 192 | - / 8.28 | 12.36 / 12.43 | 5.30 / 4.99 | 0 | 3.87 to 4.88 |
+   | sf_cold | A | -0.5 | 64 / 64 | - / 25.37 | 10.04 / 9.61 | 14.52 / 14.36 | 0 | 5.63 to 6.08 |
+   | sf_cold | A | +0.5 | 192 / 192 | - / 25.37 | 9.52 / 9.27 | 14.46 / 14.65 | 0 | 5.62 to 6.08 |
+   | sf_cold | B | -0.5 | 64 / 64 | - / 3.60 | 14.01 / 13.98 | 11.94 / 11.79 | 0 | 5.37 to 6.37 |
+   | sf_cold | B | +0.5 | 192 / 192 | - / 3.60 | 13.47 / 13.45 | 11.84 / 11.55 | 0 | 5.37 to 6.37 |
+   | fs_hot | A | -0.5 | 64 / 64 | - / 52.30 | 19.89 / 19.84 | 19.94 / 19.10 | 0 | 4.39 to 4.89 |
+   | fs_hot | A | +0.5 | 192 / 192 | - / 52.30 | 20.73 / 20.72 | 20.07 / 19.19 | 0 | 4.39 to 4.89 |
+   | fs_hot | B | -0.5 | 65 / 65 | - / 6.16 | 12.75 / 12.73 | 6.48 / 6.04 | 0 | 4.37 to 5.13 |
+   | fs_hot | B | +0.5 | 191 / 191 | - / 6.16 | 13.53 / 13.51 | 6.49 / 6.08 | 0 | 4.37 to 5.13 |
+
+   Every point holds: ones within one of the old count (equal wherever the old count is known),
+   power within 0.27 % at tt, int1_vocm within 0.43 mV, int2_vocm within 0.88 mV, no wrong
+   decision. model_match on the same setting (`signoff sim signoff/botdelta.toml model_match
+   --corner tt` at b5bfc9f) reads err_pct 0.239 / 0.134 % (Mode A / B) against 0.284 / 0.176 % in
+   the run at 37aed75, with the int1 tables of its own run (item 16 moved c1).
 
 ## Crossings
 
