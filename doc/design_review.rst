@@ -160,7 +160,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
    * - C10
      - mod at every corner: 819 of 5100 decisions went against the sign of x2
      - high
-     - mod runs at reltol 1e-4 (3e-4 still let 3 of 256 decisions go against x2 at sf_cold) and counts wrong decisions
+     - mod forces time points every 200 ps across p1's rise and stops a run whose p1 rises
+       outside them (reltol 1e-3 alone let the step decide), and counts wrong decisions
      - own row mod_decisions (wrong_decisions = 0 at every corner, both modes, both inputs)
      - fixed: mod_decisions 0 at every corner, both modes, both inputs (CI run at 9908eb4)
    * - C11
@@ -184,11 +185,13 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        at 0.54 to 0.60 of full scale, so sndr_a = 63.9 dB rested partly on a straight-line
        extension of s(x)
      - medium
-     - the model refuses a level where x1 or x2 leave the measured s(x) reach and prints the
-       reach. int2_step's ramp is raised, so that a leaky amplifier still covers about +-0.3 V a
-       side
-     - the refusal in model/sndr.py, with tests in tests/test_model.py, and int2_step's raised
-       ramp
+     - the model refuses a level where x1 or x2 leave the measured s(x) reach, prints the
+       reach and names the refused levels. int2_step drives the output low, ramps it, then pushes
+       it high, so that a leaky amplifier still covers about +-0.3 V a side (a raised constant
+       input alone could not, docs/design-notes.md, Benches 19)
+     - the refusal in model/sndr.py and model/integrator.py, with tests in tests/test_model.py
+       (Reach); int2_step's stand-in test of a leaky amplifier in tests/test_decks.py; the fault
+       caught by a computed figure, sndr_a 64.1 dB at fs_hot (Benches 23)
      - fix after the run at 9908eb4
    * - E3
      - int1_offset, int1_settle, int1_ratio, the model's int2_ratio deck, clk, cmp, dac and
@@ -201,7 +204,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        for each deck
      - short tests of int1_settle, int1_ratio, int2_ratio, clk, cmp, dac, mod_sine and
        int1_offset (tests/test_benches.py, tests/test_match.py), and a known-answer test of the
-       noise-free loop
+       noise-free loop (tests/test_loop.py)
      - fix after the run at 9908eb4
    * - E4
      - fs and ff at 1.7 V, 85 C, where int1's window reads 5.9 and 13.9 dB against 9.5 and 18.7
@@ -249,11 +252,13 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        with other simulations on the machine, past the 7200 s at which a landing is refused. The
        20 mod runs took about 25 minutes each with eight at once
      - high
-     - the mod bench at reltol 1e-3 with time points forced across p1's rise and a guard that
-       stops a run whose p1 rises outside them, KLU, and shorter model and model_match runs
-     - the mod bench's numerical setting (reltol 1e-3, time points forced across p1's rise with
-       a guard, KLU), compared with the old setting at every corner in docs/design-notes.md, and
-       the CI wall time in the README
+     - the mod bench (and mod_sine) at reltol 1e-3 with time points forced across p1's rise and
+       a guard that stops a run whose p1 rises outside them, gear integration (trapezoidal left
+       int2's output CM 7.8 mV off at ff_hot), KLU; the model's block runs side by side, and
+       model_match counting from cycle 52
+     - the mod bench's numerical setting compared with the old setting at every corner, both
+       modes and both inputs (docs/design-notes.md, Benches 24); the guard's stand-in tests in
+       tests/test_decks.py and tests/test_match.py; the CI wall time in the README
      - open in the run at 9908eb4 (6267 s)
    * - D1
      - int1_start and mod at every corner, with the PMOS gate's battery charged from vctl and the

@@ -8,8 +8,8 @@ B costs what Mode A does. Clocks, phases and signals reach each block through 1 
 A measure that fails, or a reading outside the method's assumptions, ends the run with an error,
 so no figure is printed from a stale value. Every measure of int1_offset, int1_settle, the ratio
 decks, dac, clk and cmp is preset to a value it cannot take and checked. tests/test_decks.py and
-tests/test_benches.py run each deck but model/decks/mod_sine.sp on behavioural stand-ins of its
-blocks (tests/cases/): known answers, unequal values in both orders wherever a deck takes a worst,
+tests/test_benches.py run each deck on behavioural stand-ins of its blocks (tests/cases/), and
+tests/test_match.py runs model/decks/mod_sine.sp on a stand-in of bd_mod: known answers, unequal values in both orders wherever a deck takes a worst,
 and missing or garbled inputs that must fail (`make unit`).
 
 ## Phases in the block benches
@@ -34,7 +34,8 @@ and the input follow the ramp, so no pin rises above vdd. After 64 more cycles, 
 The latch regenerates within a few time steps, so a step that spans p1's rise lets the step, not
 x2, decide (819 of 5100 decisions in an earlier CI run at the default reltol). Five dummy pulse
 sources force a time point every 200 ps from 3.4 to 7.2 ns after clk starts to rise, in every
-cycle, and the deck runs at reltol = 1e-3 with a maximum step of tper/25 and KLU. It stops with an
+cycle, and the deck runs at reltol = 1e-3 with gear integration, a maximum step of tper/25 and
+KLU (trapezoidal integration at that tolerance moved int2's output CM by up to 7.8 mV). It stops with an
 error when p1's rise (10 % to 90 % of the supply) leaves that window in any cycle after the ramp,
 and prints the earliest and latest rise as p1_rise_early_ns and p1_rise_late_ns.
 
@@ -194,7 +195,8 @@ and x1 3 ns before clk rises. The model's int1, on this run's own int1_step and 
 the input and bitstream from cycle -1's x1. err_pct = 100 rms(x1_model - x1) / (max x1 - min x1).
 The count starts at cycle 52 of the supply ramp's start: the replay needs only settled common-mode
 loops, which come within 0.5 mV of their final values by cycle 40 at tt in both modes. The deck
-runs side by side with int1_step and int1_ratio. A replay that leaves int1's s(x) table fails.
+takes mod's numerical setting and guard (forced time points across p1's rise, gear at reltol 1e-3,
+KLU) and runs side by side with int1_step and int1_ratio. A replay that leaves int1's s(x) table fails.
 
 ## decim_flow
 
