@@ -534,7 +534,9 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    tolerance, so trapezoidal integration's charge error on the small refresh capacitors of int2's
    CMFB, integrated by that loop, is the likely cause. KLU gives the same figures as Sparse 1.3 in
    0.87 of its CPU. Gear at reltol 1e-3 is the cheapest of these that holds the old figures (189 s
-   against the old deck's 291 s in the groups above).
+   against the old deck's 291 s in the groups above). Started together at sf_cold, Mode A, xin =
+   -0.5, the deck of b5bfc9f took 218 s of CPU and the deck of 37aed75 408 s (0.53), with the same
+   64 ones, no wrong decision and int2_vocm 14.36 against 14.52 mV.
 
    The new setting against the old at every corner, both modes and both inputs: `signoff sim
    CONFIG mod -j 4` with the deck of b5bfc9f, against the figures of the review's CI run at 37aed75
