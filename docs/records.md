@@ -5,6 +5,10 @@ The model's long records are too long for CI: 61 input levels from -60 to 0 dBFS
 its own corner. `make records` runs them at tt and at fs_hot, the corner with the lowest peak
 SNDR in both modes in the short records. The figures below are from `make records` at commit
 94cdf6a (bd_int1 extracted, bd_int2 schematic; build/records, not kept).
+These records predate the model's refusal of a level at which x1 or x2 leaves its s(x) table's
+reach (design notes, Benches 18), and were not run again since. In its short records the model of
+today refuses -1 dBFS at tt and fs_hot, where x1 leaves int1's table (Benches 18), so the figures
+at -1 and 0 dBFS below rest on the extended table of that time.
 
 | corner, mode | peak SNDR | at | without noise | ideal loop | limit | |
 |---|---|---|---|---|---|---|
