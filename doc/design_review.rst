@@ -6,7 +6,7 @@ S2 from the second review of the plan, C1 to C11 from the review of the first la
 from the review of the third landing, and D1 to D6 from the review of the first-integrator change
 (the first integrator on a level-shifted PMOS gate). Each row gives the failing case, its
 severity, the fix as built (or the reason for none) and the test or run that covers it. Status is
-that of the run named in the README's results table (the CI run at 9908eb4). Rows still missed
+that of the run named in the README's results table (the clean-clone CI run at c9a192a). Rows still missed
 stand in signoff/pending with their best figures. Where a fix came after that run, the status
 says so.
 
@@ -31,22 +31,22 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        off a whole finger group so current density holds; int1_step prints the s(x) table
      - own row int1_window (gain_min_db >= 40 dB over +-0.37 V a side); the model's rows sndr_a,
        sndr_b and sndr_a_stretch, run on the measured s(x) at every corner
-     - open: int1_window 9.5 dB at fs_hot, extracted (pending); what the droop costs: sndr_a 71.9
-       dB and sndr_b 77.8 dB at fs_hot, peak at -12 dBFS, met (CI run at 9908eb4)
+     - open: int1_window 9.5 dB at fs_hot, extracted (pending); what the droop costs: sndr_a 72.8
+       dB and sndr_b 77.5 dB at fs_hot, met (CI run at c9a192a)
    * - R2
      - phi2 start at xin = +0.5 against y = -1: the summing node jumps 0.36 V and the pair slews
        on the whole tail current
      - high
      - tail current for 8 uA (Mode A) and 0.8 uA (Mode B) at the weakest corner
      - own row int1_settle (charge left unsettled, read after the following phi1, <= 0.1 %)
-     - open: int1_settle 0.43 % at ss_cold, Mode A, extracted, CI run at 9908eb4 (pending)
+     - open: int1_settle 0.43 % at ss_cold, Mode A, extracted, CI run at c9a192a (pending)
    * - R3
      - the modulator at ss_cold: a level-shifting CMFB leaves int1's output CM near 0.66 V and
        CS2 pumps int2 into a rail
      - high
      - each CMFB integrates its error (S1)
      - own rows int1_vocm, int2_vocm (<= 30 mV in the running modulator)
-     - met: int1_vocm 20.7 mV and int2_vocm 20.1 mV at worst (CI run at 9908eb4)
+     - met: int1_vocm 20.7 mV and int2_vocm 19.2 mV at worst (CI run at c9a192a)
    * - R4
      - int1_start and int1_offset at ss_cold: closing the block on itself makes its CM loop
        positive; settle figures measured against the run's own end pass a dead block
@@ -54,7 +54,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - DM closed by E-sources; absolute targets (CM within 30 mV, DM within 1 mV of its end and
        20 mV of zero; 9999 when missed); the modulator counts after a ramp and 64 cycles
      - locked rows int1_startup, int2_startup, int1_offset, ones_density
-     - guarded: all four met at every corner (CI run at 9908eb4)
+     - guarded: all four met at every corner (CI run at c9a192a)
    * - R5
      - sf at 1.7 V, -40 C and fs at 1.9 V, 85 C: the skewed corners move the lvt PMOS by 0.15 V
        against the NMOS
@@ -68,20 +68,20 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - high
      - clocked transient, vctl and CI voltages held, op checked within 5 mV, then the loop gain
      - locked rows int1_pm, int2_pm (the benches fail on a moved operating point)
-     - guarded: int1_pm and int2_pm met at every corner (CI run at 9908eb4)
+     - guarded: int1_pm and int2_pm met at every corner (CI run at c9a192a)
    * - R7
      - ci1_cs1_ratio from the integrator's transfer reads 5 (1 + 1.2/A), 0.6 % at 46 dB
      - high
      - int1_ratio measures charges with sp and sn held at vcm, on the extracted block
      - locked row ci1_cs1_ratio (int1_ratio.err_pct)
-     - open: 0.61 % at tt, 1.08 % at fs_hot, extracted, CI run at 9908eb4 (pending)
+     - open: 0.47 % at tt, 1.00 % at fs_hot, extracted, read by the meters of E3 (CI run at c9a192a, pending)
    * - S1
      - refresh capacitors that dump onto a fixed reference only share charge: the CMFB cannot
        integrate its error
      - high
      - the dump reference Y is the output of an auto-zeroed SC integrator of (vout,cm - vcm)
      - int1_vocm, int2_vocm; int1_start, int2_start
-     - fixed: int1_vocm and int2_vocm met at every corner (CI run at 9908eb4)
+     - fixed: int1_vocm and int2_vocm met at every corner (CI run at c9a192a)
    * - S2
      - Mode B leaves a tenth of the input device on, so the offset sigma grows by sqrt(10)
      - medium
@@ -95,14 +95,14 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - PMOS sized for R2's floor at ss_cold and sf_cold with the header nearly on; header and
        footer starve it at tt and the hot corners
      - int1_gain, int2_gain, int1_settle at every corner
-     - fixed: int1_gain and int2_gain met at every corner; int1_settle open (CI run at 9908eb4)
+     - fixed: int1_gain and int2_gain met at every corner; int1_settle open (CI run at c9a192a)
    * - C2
      - the modulator at fs_hot, Mode B: int1's CMFB out of range, int2's vctl kicked 0.3 V a
        cycle by leakage of the off mode switches
      - high
      - mode switches off vctl in both integrators: group 2 is cut by switches in series with its header and footer; bd_int1's CMFB inverter made regular-Vt so its trip point follows vctl
      - int1_vocm, int2_vocm, int1_startup, int2_startup at ff_hot and fs_hot, Mode B
-     - fixed: all four met at ff_hot and fs_hot, both modes (CI run at 9908eb4)
+     - fixed: all four met at ff_hot and fs_hot, both modes (CI run at c9a192a)
    * - C3
      - any hot-corner bench: 243 of 255 MOS had no junction areas, so no junction capacitance
        or leakage
@@ -118,7 +118,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        measured s(x) decides what the droop costs
      - own row int1_window; sndr_a, sndr_b on the measured s(x) at every corner
      - open: three attempts recorded (pending); sndr_a and sndr_b met at every corner, lowest at
-       fs_hot (71.9 / 77.8 dB, CI run at 9908eb4)
+       ff_hot and fs_hot (72.4 dB at ff_hot, Mode A; 77.5 dB at fs_hot, Mode B; CI run at c9a192a)
    * - C5
      - int1_start, int2_start, int1_offset, mod: references and vcm present while vdd is 0 V
        forward-bias the n-wells and pre-charge the nodes
@@ -126,7 +126,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - references, vcm, DAC levels and input follow the supply ramp; vlate = 1 brings vcm 5
        cycles after the supply
      - int1_startup, int2_startup; own rows int1_startup_late, int2_startup_late
-     - guarded: all four met at every corner (CI run at 9908eb4)
+     - guarded: all four met at every corner (CI run at c9a192a)
    * - C6
      - int1_start with inp and inn crossed: the symmetric DM stays 0, so a DM-unstable cell
        passes
@@ -142,7 +142,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the change is read at the end of the following phi1; a real bd_int2 loads each copy, its
        CS2 taking the DAC level in phi2
      - own row int1_settle
-     - guarded: the row runs at every corner, both modes; open at 0.43 % (CI run at 9908eb4)
+     - guarded: the row runs at every corner, both modes; open at 0.43 % (CI run at c9a192a)
    * - C8
      - cmp with a comparator that toggles every clock: every small decision reverses the last
      - medium
@@ -163,14 +163,14 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - mod forces time points every 200 ps across p1's rise and stops a run whose p1 rises
        outside them (reltol 1e-3 alone let the step decide), and counts wrong decisions
      - own row mod_decisions (wrong_decisions = 0 at every corner, both modes, both inputs)
-     - fixed: mod_decisions 0 at every corner, both modes, both inputs (CI run at 9908eb4)
+     - fixed: mod_decisions 0 at every corner, both modes, both inputs, on the forced time points (CI run at c9a192a)
    * - C11
      - every change of bs: the NAND SR latch passes through q = qb = 1, every PMOS of the DAC
        muxes is on and vrefp shorts to vrefn
      - medium
      - a PMOS alone on vrefp and an NMOS alone on vrefn with one gate: q = qb = 1 turns on vrefp's devices only
      - own row dac_short (dac.short_ua <= 1 uA, y and yb tied and swept); dac_settle
-     - fixed: dac_short 0.21 uA and dac_settle 41.4 ns at worst (CI run at 9908eb4)
+     - fixed: dac_short 0.21 uA and dac_settle 41.4 ns at worst (CI run at c9a192a)
    * - E1
      - the int1_offset deck on a stand-in of gain 0 prints vos_mv = 0.0 and exits 0, since it
        never checks that the kick moved the differential output, so a dead block passes with
@@ -179,7 +179,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the deck refuses a block whose differential output did not move at the kick
      - benches/int1_offset.sp refuses such a block. Short tests in tests/test_benches.py: known
        offsets of +3 and -3 mV read within 0.1 mV, a dead block, a garbled input
-     - fix after the run at 9908eb4
+     - fixed: the short tests pass, and int1_offset on the extracted block kicked its output and
+       met the row, 1.52 mV in Mode B (CI run at c9a192a)
    * - E2
      - the planted fault int2_group2_pmos_short. Its ramp reached 0.19 V a side while x2 peaks
        at 0.54 to 0.60 of full scale, so sndr_a = 63.9 dB rested partly on a straight-line
@@ -192,7 +193,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the refusal in model/sndr.py and model/integrator.py, with tests in tests/test_model.py
        (Reach); int2_step's stand-in test of a leaky amplifier in tests/test_decks.py; the fault
        caught by a computed figure, sndr_a 64.1 dB at fs_hot (Benches 23)
-     - fix after the run at 9908eb4
+     - fixed: the tests pass, and the fault is caught, sndr_a 64.07 dB at fs_hot, Mode A (limit
+       66 dB; 1.9 dB of margin, at that corner alone) (CI run at c9a192a)
    * - E3
      - int1_offset, int1_settle, int1_ratio, the model's int2_ratio deck, clk, cmp, dac and
        mod_sine had no stand-in test. The decks that pick a worst had no test of unequal values
@@ -205,7 +207,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - short tests of int1_settle, int1_ratio, int2_ratio, clk, cmp, dac, mod_sine and
        int1_offset (tests/test_benches.py, tests/test_match.py), and a known-answer test of the
        noise-free loop (tests/test_loop.py)
-     - fix after the run at 9908eb4
+     - fixed: 194 short tests pass, none listed as a miss (CI run at c9a192a)
    * - E4
      - fs and ff at 1.7 V, 85 C, where int1's window reads 5.9 and 13.9 dB against 9.5 and 18.7
        dB at the locked hot corners, while the SNDR rows run at the five locked corners only
@@ -213,7 +215,9 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the model at the two hot 1.7 V crossings, both modes, as a make target whose results are
        recorded, failures too
      - ``make crossings``, with its results in docs/design-notes.md, Crossings
-     - fix after the run at 9908eb4
+     - fixed: ``make crossings`` on the tree of c9a192a (outside CI): 73.3 and 78.8 dB at ff, 75.8
+       dB at fs, Mode B; at fs, 1.7 V, Mode A the model gives no figure and the target fails, since
+       int1_step's ramp stops at 0.369 V a side (int1_window's open row)
    * - E5
      - int1_window 9.5 dB at fs_hot, int1_settle 0.43 % at ss_cold, Mode A, and ci1_cs1_ratio
        0.61 % at tt and 1.08 % at fs_hot share one cause. The PMOS gate on the summing node sets
@@ -246,7 +250,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        departure from the specification's description, and design note 1 gives the lengths as
        built
      - the README, the datasheet and this file (Departures from the specification's circuit)
-     - fixed after the run at 9908eb4
+     - fixed (the documents at c9a192a)
    * - E8
      - the clean-clone CI at the landing took 6267 s, and the review's clean-clone run 7508 s
        with other simulations on the machine, past the 7200 s at which a landing is refused. The
@@ -259,7 +263,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the mod bench's numerical setting compared with the old setting at every corner, both
        modes and both inputs (docs/design-notes.md, Benches 24); the guard's stand-in tests in
        tests/test_decks.py and tests/test_match.py; the CI wall time in the README
-     - open in the run at 9908eb4 (6267 s)
+     - fixed: the clean-clone CI at c9a192a took 1961 s (6267 s at 9908eb4), with every row met
+       before still met and the three pending rows alone missed
    * - D1
      - int1_start and mod at every corner, with the PMOS gate's battery charged from vctl and the
        header removed. The footer alone has under 1 % of gm_n of control, so every common-mode
@@ -353,7 +358,7 @@ row says so.
        1.5 times came from a diagnostic DC deck that is not kept, and the L 2 figure from a hand
        sweep that is not kept. The kept record is int1_step's idd_ua at the five corners (commit
        7f438aa, bd_int1 8), 8.15 to 22.6 uA in Mode A and 1.52 to 2.59 uA in Mode B for the
-       whole block, a spread of 2.8 and 1.7 times. The CI run at 9908eb4 meets int1_gain (45.0
+       whole block, a spread of 2.8 and 1.7 times. The CI run at c9a192a meets int1_gain (45.0
        dB at worst) and int1_offset (1.52 mV in Mode B) and misses int1_settle (0.43 %).
    * - bd_int1's headers are regular-Vt, and its footers are on vctl too
      - Low-threshold inverters are current-starved by header devices whose gates the CMFB
@@ -364,7 +369,7 @@ row says so.
        regular-Vt header alone could not hold the common mode at sf_cold (vocm 642 and 387 mV in
        int1_step), so the lvt footer gives the authority upward (bd_int1 8).
      - None is kept. The vctl range names no run, and the header-only int1_step was run on an
-       intermediate cell that was not committed. The CI run at 9908eb4 meets int1_vocm (20.7 mV
+       intermediate cell that was not committed. The CI run at c9a192a meets int1_vocm (20.7 mV
        at worst), int1_startup and int1_pm at every corner.
    * - the halves share each header and footer
      - Pseudo-differential inverters (specification). Two lvt inverters between a shared PMOS
@@ -374,7 +379,7 @@ row says so.
        devices.
      - The plan's integrator, whose slewing budget (R2) takes a side's peak current as the whole
        tail current. Neither the plan nor the design notes give another reason.
-     - None compares the cell with a pseudo-differential one. The CI run at 9908eb4 meets
+     - None compares the cell with a pseudo-differential one. The CI run at c9a192a meets
        int1_vocm, int2_vocm, int1_startup, int2_startup, int1_pm and int2_pm at every corner.
    * - bd_int2 keeps the specified flavours, unlike bd_int1
      - lvt inverters (specification). bd_int2 has bd_int1's topology (plan).
@@ -387,7 +392,7 @@ row says so.
      - The ratio near 10 came from a diagnostic DC deck that is not kept. The 3.9 is int2_step's
        idd_ua (3.40 uA at tt, 0.88 uA at ss_cold, Mode A), and int2_step at ss_cold, Mode A rose
        from 29.0 to 42.8 dB (``signoff sim`` on the cells committed in 57efbe2, bd_int2 table).
-       The CI run at 9908eb4 meets int2_gain (42.2 dB at worst).
+       The CI run at c9a192a meets int2_gain (42.2 dB at worst).
    * - Mode B cuts a finger group rather than narrowing the headers
      - In Mode B the mode pin narrows the headers (specification). Mode 1 switches off fingers
        of header, footer and inverters together (plan).
@@ -402,7 +407,7 @@ row says so.
      - The leakage is in the run at 48ff9a3 (int2_start 9999 at ff_hot and fs_hot, Mode B, and
        int2_vocm 108 mV at ff_hot, Mode B). With the fix, int2_vocm reads 5.5 mV there
        (``signoff sim`` on the cells committed in 57efbe2) and int1_vocm at most 11.3 mV
-       (``signoff sim --schematic`` on the cell of 573a0e1). The CI run at 9908eb4 meets both
+       (``signoff sim --schematic`` on the cell of 573a0e1). The CI run at c9a192a meets both
        vocm rows and both start-up rows at ff_hot and fs_hot in both modes. The output gates'
        2 kOhm and 12 mV are a hand estimate, not simulated alone, and the 13 mV that called for
        the second reference finger came from a first-cut run that is not kept.
@@ -419,7 +424,7 @@ row says so.
        W 1, L 2 lets Y settle within phi1 at ss_cold on the extracted block (bd_int1 13). The
        inverter is biased by its own auto-zero switch, so no bias network is added, but it draws
        current (2.9 uA at tt in Mode A in bd_int1, from the cell's comment).
-     - The CI run at 9908eb4 meets int1_vocm (20.7 mV) and int2_vocm (20.1 mV) at every corner
+     - The CI run at c9a192a meets int1_vocm (20.7 mV) and int2_vocm (19.2 mV) at every corner
        in both modes. The W 1, L 2 choice rests on ``signoff sim ... int1_start`` at each corner
        on the cell of 21bdc98 (40 to 51 cycles, 4.3 to 20.0 mV) and the CI run at 21bdc98. The
        sweep behind it was made on copies that are not kept, and no run names the 2.9 uA.
@@ -432,7 +437,7 @@ row says so.
        conducts from vrefp into vrefn.
      - The dac bench read 277 to 758 uA from vrefp into vrefn on the TG muxes and 0.21 uA on
        the cell as built (bd_dac 1, ``signoff sim`` on the cells committed in 57efbe2). The CI
-       run at 9908eb4 gives dac_short 0.21 uA and dac_settle 41.4 ns at worst.
+       run at c9a192a gives dac_short 0.21 uA and dac_settle 41.4 ns at worst.
    * - wire loads are ideal capacitors, and some nets carry none
      - All capacitors are cap_mim_m3_1, and schematics are simulated with junction areas and
        estimated wire loads (specification).

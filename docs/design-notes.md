@@ -574,6 +574,11 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    --corner tt` at b5bfc9f) reads err_pct 0.239 / 0.134 % (Mode A / B) against 0.284 / 0.176 % in
    the run at 37aed75, with the int1 tables of its own run (item 16 moved c1).
 
+   The clean-clone CI at c9a192a (`HOME=$(mktemp -d) CI=true bash .ci/run`, nothing else on the
+   machine) took 1961 s against 6267 s at 9908eb4; its 20 mod runs printed the same ones, power and
+   output CMs as the batch above, no wrong decision, and p1's rise inside the window at every
+   point. `signoff run signoff/botdelta.toml` spent 1650 s on its rows and 161 s on its faults.
+
 ## Crossings
 
 Each block's shortest bench once outside the five locked corners (supply against temperature, and
@@ -603,21 +608,24 @@ unit slip); the deck prints microamperes, and these are leakage currents of pico
 ### The model at the hot 1.7 V crossings
 
 The model at fs and ff with 1.7 V, 85 C (the design review, "Review of the third landing", E4),
-both modes: `make crossings` at commit 17c138d, which runs `signoff sim signoff/botdelta.toml model
---corner C --at vdd=1.7 --at mode=0,1 -j 1` for C = fs_hot and ff_hot into build/crossings. The
-composed header of each run sets `.param vdd=1.7` and `.temp 85`, and every block deck of the model
-includes it after its own lines. bd_int1 extracted, bd_int2 from its netlist.
+both modes: `make crossings` on the tree of commit c9a192a (the commit of the clean-clone CI run
+named in the README), which runs `signoff sim signoff/botdelta.toml model --corner C --at vdd=1.7
+--at mode=0,1 -j 1` for C = fs_hot and ff_hot into build/crossings. The composed header of each run
+sets `.param vdd=1.7` and `.temp 85`, and every block deck of the model includes it after its own
+lines. bd_int1 extracted, bd_int2 from its netlist.
 
 | crossing, mode | sndr_db (limit) | peak | x1 peak / reach | x2 peak / reach | refused | int1_gain_db | int2_gain_db |
 |---|---|---|---|---|---|---|---|
 | fs 1.7 V, A | none (66 dB) | none | none | none | none | none | none |
-| fs 1.7 V, B | 75.91 (72 dB) | -15 dBFS | 0.400 / 0.929 | 0.459 / 1.103 | -1 dBFS (x1) | 44.36 | 42.06 |
-| ff 1.7 V, A | 72.84 (66 dB) | -10 dBFS | 0.542 / 1.026 | 0.503 / 1.102 | -1 dBFS (x1) | 45.96 | 44.60 |
-| ff 1.7 V, B | 78.72 (72 dB) | -12 dBFS | 0.472 / 1.026 | 0.483 / 1.103 | -1 dBFS (x1) | 45.63 | 43.21 |
+| fs 1.7 V, B | 75.77 (72 dB) | -15 dBFS | 0.397 / 0.929 | 0.457 / 1.103 | -2, -1 dBFS (x1) | 44.36 | 42.06 |
+| ff 1.7 V, A | 73.29 (66 dB) | -10 dBFS | 0.541 / 1.026 | 0.504 / 1.102 | -1 dBFS (x1) | 45.96 | 44.60 |
+| ff 1.7 V, B | 78.80 (72 dB) | -12 dBFS | 0.471 / 1.026 | 0.481 / 1.103 | -1 dBFS (x1) | 45.63 | 43.21 |
 
 At fs with 1.7 V, Mode A, the model gives no figure: its int1_step run stopped with "the ramp did
 not reach +-0.37 V a side (it ran from -0.405599 to 0.368692 V)", so bd_int1's output saturates at
 0.369 V a side there (0.92 of full scale), the same ceiling as int1_window's open row (bd_int1 item
-11), and the model fails rather than run on a table int1_step refuses. The other three runs meet
-their rows, with x1 and x2 inside their tables at the peak, and only -1 dBFS refused (x1 past
-int1's table).
+11), and the model fails rather than run on a table int1_step refuses; `make crossings` exits 1
+for it. The other three runs meet their rows, with x1 and x2 inside their tables at the peak. The
+same target at 17c138d, before the ratio decks read their charges by meters (Benches 16), gave
+75.91, 72.84 and 78.72 dB for the three runs with a figure, the same refusal at fs, Mode A, and -1
+dBFS alone refused at fs, Mode B.
