@@ -131,7 +131,9 @@ attempts (docs/design-notes.md). Their shared cause and the planned change of th
 integrator are in doc/design_review.rst (E5), beside every other finding of the design reviews
 and what covers it. The CI1/CS1 figures fell from 0.61 and 1.08 % in the run at 9908eb4 because the
 ratio decks now read each charge from a meter with its sign (docs/design-notes.md, Benches 16),
-not because the cell changed.
+not because the cell changed. signoff/pending also lists one part of the specification not built:
+estimated wire loads on bd_mod's phase lines, bs and bsb and inside bd_cmp, bd_dac and bd_clkgen
+(wire_loads; doc/design_review.rst, Departures).
 
 The model refuses an input level at which x1 or x2 leaves the reach of its measured s(x) tables
 and gives that level no SNDR figure (docs/design-notes.md, Benches 18). At fs and ff with 1.7 V
