@@ -32,10 +32,12 @@ and the input follow the ramp, so no pin rises above vdd. After 64 more cycles, 
 | p1_rise_early_ns, p1_rise_late_ns | earliest 10 % and latest 90 % crossing of p1's rise after clk's, every cycle after the ramp |
 
 The latch regenerates within a few time steps, so a step that spans p1's rise lets the step, not
-x2, decide (819 of 5100 decisions in an earlier CI run at the default reltol). Five dummy pulse
+x2, decide (819 of 5100 decisions in the CI run at aee315e, reltol 1e-3; docs/design-notes.md,
+Benches 6). Five dummy pulse
 sources force a time point every 200 ps from 3.4 to 7.2 ns after clk starts to rise, in every
 cycle, and the deck runs at reltol = 1e-3 with gear integration, a maximum step of tper/25 and
-KLU (trapezoidal integration at that tolerance moved int2's output CM by up to 7.8 mV). It stops with an
+KLU (trapezoidal integration at that tolerance moved int2's output CM by up to 7.8 mV at ff_hot;
+the runs and the comparison with the old setting are in docs/design-notes.md, Benches 24). It stops with an
 error when p1's rise (10 % to 90 % of the supply) leaves that window in any cycle after the ramp,
 and prints the earliest and latest rise as p1_rise_early_ns and p1_rise_late_ns.
 
@@ -47,7 +49,8 @@ small positive input ramps it through +-0.45 V a side at about 10 mV a cycle (in
 int2_step: 110 cycles of 25 mV, then 26 cycles of +0.1 V). The output and the summing nodes are
 sampled at each phi2 end (int2_step: cycles 51 to 185). A leaky amplifier's output settles where its
 summing node meets the input, so int2_step's strong drive and push take it to about +-0.3 V a side
-(the planted fault int2_group2_pmos_short reaches -0.33 / +0.31 V at fs_hot), while the 25 mV ramp
+(the planted fault int2_group2_pmos_short reaches -0.33 / +0.31 V at fs_hot; docs/design-notes.md,
+Benches 19), while the 25 mV ramp
 crosses the balanced output as before.
 gain_db = 20 log10(-d vout / d vsum) between the two samples around the balanced output;
 gain_min_db is the least neighbour gain over +-0.37 V a side. The lines `sx vout vsum vcm` (a side,
@@ -72,8 +75,8 @@ the DM by less than 20 mV (a dead block, or a DM loop that never left zero).
 
 int1_offset runs the same closure for 80 cycles: the settled input DM is the input-referred offset,
 vos_mv, the mean of the last four samples. kick_mv is the output DM's move from cycle 15 to cycle 20,
-about 59 mV for a working integrator (CS1/CI1 = 0.2 closes a fifth of the distance to the kick's
-100 mV each cycle). The run fails when the kick moved the DM by less than +20 mV (a dead block, or
+54.1 to 58.7 mV on the cells as built at the five corners (docs/design-notes.md, Benches 15; CS1/CI1
+= 0.2 closes a fifth of the distance to the kick's 100 mV each cycle). The run fails when the kick moved the DM by less than +20 mV (a dead block, or
 one that integrates with the wrong sign and runs away), when a sample was not measured, when the
 output CM is more than 30 mV off, or when the DM still moves by more than 0.1 mV. The bench does not
 judge the amplifier's gain: a gain of A reads vos / (1 + 1/A), and the int1_gain row holds A above 100.
@@ -179,7 +182,7 @@ side to the last row kept are dropped (a leaky amplifier repeats one point where
 
 tests/test_loop.py holds the model's loop and SNDR against a loop and a spectrum written in the test
 from the charge equations: the same bits, x1 and x2 to rounding, with ideal and finite-gain
-integrators, and the same SNDR within 0.01 dB. The ideal loop (sqnr_db) reads 80.28 dB at -3 dBFS in
+integrators, and the same SNDR within 0.01 dB. In that test (`make unit`) the ideal loop (sqnr_db) reads 80.28 dB at -3 dBFS in
 Mode A, its peak over the sweep, and 92.48 dB at -3 dBFS in Mode B. On DC inputs the ones density
 follows u exactly as x1's end value says.
 
@@ -194,7 +197,8 @@ cycles. For cycles -1 to 255 it prints the input as phi1 ended, the decision in 
 and x1 3 ns before clk rises. The model's int1, on this run's own int1_step and int1_ratio, replays
 the input and bitstream from cycle -1's x1. err_pct = 100 rms(x1_model - x1) / (max x1 - min x1).
 The count starts at cycle 52 of the supply ramp's start: the replay needs only settled common-mode
-loops, which come within 0.5 mV of their final values by cycle 40 at tt in both modes. The deck
+loops, which come within 0.5 mV of their final values by cycle 40 at tt in both modes (docs/design-notes.md,
+Benches 21). The deck
 takes mod's numerical setting and guard (forced time points across p1's rise, gear at reltol 1e-3,
 KLU) and runs side by side with int1_step and int1_ratio. A replay that leaves int1's s(x) table fails.
 

@@ -266,7 +266,8 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    wrong_decisions (abs(x2) > 5 mV at p1's rise, decision against its sign). At sf_cold, Mode A,
    xin = -0.5 (cells of cedcd12), reltol 3e-4 gave 3 wrong decisions of 256, against x2 of -83,
    +109 and -16 mV, in about 4 minutes, and reltol 1e-4 gave none in about 8 minutes (`signoff sim
-   ... mod --corner sf_cold`, copies of the deck at those tolerances). The deck runs at 1e-4.
+   ... mod --corner sf_cold`, copies of the deck at those tolerances). The deck ran at 1e-4 until
+   time points forced across p1's rise replaced it (item 24).
 7. **Start-up benches could not see a DM fault (C6).** With inp and inn crossed at bd_int1's input
    switches (a copy of the cell of cedcd12), int1_start now prints 9999 at tt, Mode A, with vlate 0
    and 1 (the DM rails to -1.8 V after the kick); the bench of 48ff9a3 read 20 cycles on the same
