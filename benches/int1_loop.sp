@@ -33,13 +33,18 @@ Bp1db   p1dbs   0  V = {vdd}*(1 - v(k1d)*(1 - v(hold)))
 * next stage's sampling load (CS2 0.2 pF and its switches)
 CLP     outp   vcm  {cload}
 CLN     outn   vcm  {cload}
-* holds, open during the transient (1e18 Ohm); set after it: vctl through 1 Ohm, each CI through 1 GOhm
+* holds, open during the transient (1e18 Ohm); set after it: vctl through 1 Ohm, each CI and each
+* summing node to PMOS gate (gp has no DC path) through 1 GOhm
 Vctlh   vctlh  0    {vcm}
 Rctlh   vctl   vctlh  1e18
 Vcip    cip    outp 0
 Rcip    sp     cip  1e18
 Vcin    cin    outn 0
 Rcin    sn     cin  1e18
+Vgpp    gph    sp   0
+Rgpp    xdut.gpp  gph  1e18
+Vgpn    gnh    sn   0
+Rgpn    xdut.gpn  gnh  1e18
 * differential test currents for the two-port (DC 0); + into sp and outp, out of sn and outn
 Iis     sn     sp   DC 0 AC 0
 Iio     outn   outp DC 0 AC 0
@@ -56,15 +61,17 @@ Rp1db   p1dbs  p1db  1k
 
 Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
 * start near the balanced state: vctl from gmin at t = 0 (all switches open) sat at -0.33 V and the
-* CMFB took > 64 cycles to recover at ss_cold and sf_cold (docs/design-notes.md, Benches, 3)
+* CMFB took > 64 cycles to recover at ss_cold and sf_cold (docs/design-notes.md, Benches, 3); the
+* PMOS gates at vcm, as a battery charged from y = vcm puts them
 .ic v(sp)={vcm} v(sn)={vcm} v(outp)={vcm} v(outn)={vcm} v(vctl)={vcm} v(xdut.g)={vcm} v(xdut.y)={vcm} v(xdut.cfl)={vcm}
++ v(xdut.gpp)={vcm} v(xdut.gpn)={vcm}
 
 .tran {tper/200} {tend} 0 {tper/100}
 .csparam tp = {tper}
 .csparam cl = {cload}
 
 .control
-save v(outp) v(outn) v(sp) v(sn) v(vctl)
+save v(outp) v(outn) v(sp) v(sn) v(vctl) v(xdut.gpp) v(xdut.gpn) v(cip) v(cin) v(gph) v(gnh)
 run
 * --- 1, 2: the end of phi2 in the last cycle, and one cycle earlier (settling) ---
 let nl = length(v(outp)) - 1
@@ -72,26 +79,52 @@ let op_t = v(outp)[nl]
 let on_t = v(outn)[nl]
 let sp_t = v(sp)[nl]
 let sn_t = v(sn)[nl]
+let gp_t = v(xdut.gpp)[nl]
+let gn_t = v(xdut.gpn)[nl]
 let vctl_v = v(vctl)[nl]
 let te = time[nl] - tp
+let op_e = 1e3
+let on_e = 1e3
+let ctl_e = 1e3
+let sp_e = 1e3
+let sn_e = 1e3
+let gp_e = 1e3
+let gn_e = 1e3
 meas tran op_e find v(outp) at=$&te
 meas tran on_e find v(outn) at=$&te
 meas tran ctl_e find v(vctl) at=$&te
+meas tran sp_e find v(sp) at=$&te
+meas tran sn_e find v(sn) at=$&te
+meas tran gp_e find v(xdut.gpp) at=$&te
+meas tran gn_e find v(xdut.gpn) at=$&te
+if abs(op_e) > 100 | abs(on_e) > 100 | abs(ctl_e) > 100 | abs(sp_e) > 100 | abs(sn_e) > 100 | abs(gp_e) > 100 | abs(gn_e) > 100
+  echo "Error: a node one cycle before the end not measured"
+  quit 1
+end
 let dcm_mv = 1e3*abs((op_t + on_t)/2 - (op_e + on_e)/2)
 let dctl_mv = 1e3*abs(vctl_v - ctl_e)
-if dcm_mv > 1 | dctl_mv > 1
-  echo "Error: the transient is not settled (output CM moved $&dcm_mv mV, vctl $&dctl_mv mV in the last cycle)"
+let dlev_mv = 1e3*max(abs((gp_t - sp_t) - (gp_e - sp_e)), abs((gn_t - sn_t) - (gn_e - sn_e)))
+if dcm_mv > 1 | dctl_mv > 1 | dlev_mv > 1
+  echo "Error: the transient is not settled (output CM moved $&dcm_mv mV, vctl $&dctl_mv mV, a gp level $&dlev_mv mV in the last cycle)"
   quit 1
 end
 let vcip_v = sp_t - op_t
 let vcin_v = sn_t - on_t
+let vgpp_v = gp_t - sp_t
+let vgpn_v = gn_t - sn_t
 * the next analyses open new plots: keep the transient's values as variables
 set op_t = "$&op_t"
 set on_t = "$&on_t"
 set sp_t = "$&sp_t"
 set sn_t = "$&sn_t"
+set gp_t = "$&gp_t"
+set gn_t = "$&gn_t"
 set vctl_t = "$&vctl_v"
 set dcm_t = "$&dcm_mv"
+set vcip_s = "$&vcip_v"
+set vcin_s = "$&vcin_v"
+set vgpp_s = "$&vgpp_v"
+set vgpn_s = "$&vgpn_v"
 * --- 3: hold and re-solve the operating point in phi2 ---
 alter vhold = 1
 alter vctlh = $&vctl_v
@@ -100,21 +133,78 @@ alter vcip = $&vcip_v
 alter vcin = $&vcin_v
 alter rcip = 1e9
 alter rcin = 1e9
+alter vgpp = $&vgpp_v
+alter vgpn = $&vgpn_v
+alter rgpp = 1e9
+alter rgpn = 1e9
 op
-let dvop = vector(4) + 1
+* The junctions of the summing nodes and gates leak a few pA at the hot corners, which the 1 GOhm
+* holds carry as mV; one pass sets each hold's source to the voltage it needs with that drop.
+let dci_p = v(sp) - v(cip)
+let dci_n = v(sn) - v(cin)
+let dgp_p = v(xdut.gpp) - v(gph)
+let dgp_n = v(xdut.gpn) - v(gnh)
+let hold_corr_mv = 1e3*max(max(abs(dci_p), abs(dci_n)), max(abs(dgp_p), abs(dgp_n)))
+if hold_corr_mv > 20
+  echo "Error: more than 20 pA through a 1 GOhm hold ($&hold_corr_mv mV): a leaking or railed block"
+  quit 1
+end
+let vcip_v = $vcip_s - dci_p
+let vcin_v = $vcin_s - dci_n
+let vgpp_v = $vgpp_s - dgp_p
+let vgpn_v = $vgpn_s - dgp_n
+alter vcip = $&vcip_v
+alter vcin = $&vcin_v
+alter vgpp = $&vgpp_v
+alter vgpn = $&vgpn_v
+set hold_corr_mv = "$&hold_corr_mv"
+op
+let dvop = vector(6) + 1
 let dvop[0] = abs(v(outp) - $op_t)
 let dvop[1] = abs(v(outn) - $on_t)
 let dvop[2] = abs(v(sp) - $sp_t)
 let dvop[3] = abs(v(sn) - $sn_t)
+let dvop[4] = abs(v(xdut.gpp) - $gp_t)
+let dvop[5] = abs(v(xdut.gpn) - $gn_t)
 let dvop_mv = 1e3*vecmax(dvop)
 let vocm_o = (v(outp) + v(outn))/2
+let level_o = 1e3*(v(xdut.gpp) - v(sp) + v(xdut.gpn) - v(sn))/2
 set vocm_v = "$&vocm_o"
 set dvop_mv = "$&dvop_mv"
+set level_mv = "$&level_o"
 if dvop_mv > 5
   echo "Error: the held operating point moved $&dvop_mv mV from the transient (limit 5 mV)"
   quit 1
 end
-* --- 4: differential two-port by current injection, two AC runs ---
+* --- 4: the PMOS's share of the gain, alpha_p = gm_p / (gm_n + gm_p) ---
+* At 0.1 Hz the 1 GOhm holds close the loop: a differential drive in series with the gp holds puts
+* sp - sn at -alpha_p A/(1 + A) of it, one in series with the CI holds at 1/(1 + A) of it.
+alter @vgpp[acmag] = 1
+alter @vgpn[acmag] = 1
+alter @vgpn[acphase] = 180
+ac lin 1 0.1 0.1
+let sgp = real(v(sp) - v(sn))/2
+set sgp = "$&sgp"
+alter @vgpp[acmag] = 0
+alter @vgpn[acmag] = 0
+alter @vcip[acmag] = 1
+alter @vcin[acmag] = 1
+alter @vcin[acphase] = 180
+ac lin 1 0.1 0.1
+let sci = real(v(sp) - v(sn))/2
+alter @vcip[acmag] = 0
+alter @vcin[acmag] = 0
+if sci < 0 | sci > 0.5
+  echo "Error: the loop at 0.1 Hz is not a negative-feedback loop gain > 1 (1/(1 + A) = $&sci)"
+  quit 1
+end
+let alpha_p = -$sgp/(1 - sci)
+set alpha_t = "$&alpha_p"
+if alpha_p < 0.02 | alpha_p > 0.98
+  echo "Error: the gp drive reaches the summing nodes as alpha_p = $&alpha_p: no gp in the cell, or a gp hold that misses it"
+  quit 1
+end
+* --- 5: differential two-port by current injection, two AC runs ---
 * The loop can't be cut in a wire (sp is one net of gates, CI and CS), so the return ratio of the
 * amplifier's gm comes from the two-port: T = z12 (z12 - z21) / (z11 z22 - z12^2).
 alter @iis[acmag] = 1
@@ -183,8 +273,11 @@ let pm_bare_deg = res[3]
 let t_dc_db = db(tl[0])
 let vctl_v = $vctl_t
 let vocm_v = $vocm_v
+let hold_corr_mv = $hold_corr_mv
 let dvop_mv = $dvop_mv
 let dcm_mv = $dcm_t
-print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv
+let alpha_p = $alpha_t
+let level_mv = $level_mv
+print pm_deg ugf_hz pm_bare_deg ugf_bare_hz t_dc_db vctl_v vocm_v dvop_mv dcm_mv alpha_p level_mv hold_corr_mv
 .endc
 .end

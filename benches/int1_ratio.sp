@@ -26,12 +26,26 @@ Vinn    inn    0  {vcm}
 Vsp     sp     0  {vcm}
 Vsn     sn     0  {vcm}
 
+* vctl held at the balance that the deck finds first; the PMOS gates held at vctl - vcm above the
+* summing nodes, the battery's level, so the PMOS sits where it works. In band the battery holds
+* gp - sp, so the charge through the PMOS's drain-gate capacitance reaches sp, where a single step
+* with gp floating would pass it through the level shift's divider.
+Vctl    vctl   0  {vcm}
+Egpp    gpl    sp  vctl  vcm  1
+Egpn    gnl    sn  vctl  vcm  1
+Vgpp    xdut.gpp  gpl  0
+Vgpn    xdut.gpn  gnl  0
+
 * charge meters, 1 V a pC: a current's integral in ngspice misses up to half a step of each jump
 Fqp     0      qsp  Vsp  1
 Fqn     0      qsn  Vsn  1
+Fqgp    0      qgp  Vgpp 1
+Fqgn    0      qgn  Vgpn 1
 Cqp     qsp    0    1p
 Cqn     qsn    0    1p
-.ic v(qsp)=0 v(qsn)=0
+Cqgp    qgp    0    1p
+Cqgn    qgn    0    1p
+.ic v(qsp)=0 v(qsn)=0 v(qgp)=0 v(qgn)=0
 
 * outputs step at t1 (CI1), then the CS1 bottom plates at t2 (CS1)
 Vop     outp   0  PWL(0 {vcm} {t1} {vcm} {t1+1n} {vcm+dv})
@@ -47,17 +61,40 @@ Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode
 .csparam dv = {dv}
 
 .control
-save v(qsp) v(qsn)
+* balance: the held outputs' sources carry no current
+* the meters, integrators with no DC path, are off for the sweep
+save vop#branch von#branch
+alter fqp gain = 0
+alter fqn gain = 0
+alter fqgp gain = 0
+alter fqgn gain = 0
+dc vctl 0.2 1.7 0.002
+let iout = i(vop) + i(von)
+let vbal = -1
+meas dc vbal when iout=0
+if vbal < 0
+  echo "Error: no balance of the outputs between vctl = 0.2 and 1.7 V"
+  quit 1
+end
+alter vctl dc = $&vbal
+alter fqp gain = 1
+alter fqn gain = 1
+alter fqgp gain = 1
+alter fqgn gain = 1
+let vctl_v = vbal
+set vctl_t = "$&vctl_v"
+save v(qsp) v(qsn) v(qgp) v(qgn)
 run
 
 * charge into each held summing node over 100 ns around each step, less the same span before:
-* sp and sn at the outputs' step (CI), then at the DAC levels' (CS)
+* sp and sn at the outputs' step (CI), then at the DAC levels' (CS), and the gp holds at the
+* outputs' step (the PMOS's drain-gate capacitance, a part of CI_eff)
 let w = 100e-9
-let cq = vector(4)
+let cq = vector(6)
 let k = 0
-foreach meter qsp qsn qsp qsn
+foreach meter qsp qsn qsp qsn qgp qgn
   let ts = ta
-  if k > 1
+  if k > 1 & k < 4
     let ts = tb
   end
   let s0 = max(ts - w - 10e-9, 0)
@@ -82,6 +119,8 @@ let cip = cq[0]
 let cin = -cq[1]
 let csp = cq[2]
 let csn = -cq[3]
+let cgdp = cq[4]
+let cgdn = -cq[5]
 if cip < 0 | cin < 0 | csp < 0 | csn < 0
   echo "Error: a charge has the wrong sign, a half crossed (CI $&cip $&cin, CS $&csp $&csn F)"
   quit 1
@@ -90,11 +129,17 @@ if csp < 0.5e-12 | csn < 0.5e-12 | cip < 2.5e-12 | cin < 2.5e-12
   echo "Error: a charge is far from the capacitors' (CI $&cip $&cin, CS $&csp $&csn F)"
   quit 1
 end
+if cgdp < 0.5e-15 | cgdn < 0.5e-15
+  echo "Error: no drain-gate charge through a gp hold ($&cgdp $&cgdn F): no gp in the cell, or a gate on the other half's output"
+  quit 1
+end
 let ratio_p = cip/csp
 let ratio_n = cin/csn
 let err_pct = 100*max(abs(ratio_p/5 - 1), abs(ratio_n/5 - 1))
 let ci_pf = 1e12*(cip + cin)/2
 let cs_pf = 1e12*(csp + csn)/2
-print err_pct ratio_p ratio_n ci_pf cs_pf
+let cgd_ff = 1e15*(cgdp + cgdn)/2
+let vctl_v = $vctl_t
+print err_pct ratio_p ratio_n ci_pf cs_pf cgd_ff vctl_v
 .endc
 .end

@@ -54,6 +54,7 @@ Rp1db   p1dbs  p1db  1k
 CLP     outp   vcm  0.22p
 CLN     outn   vcm  0.22p
 
+* every source starts at 0 V, so the level shift and the battery start empty: no .ic
 Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss bd_int1
 
 .tran {tper/200} {tend} 0 {tper/100}
@@ -62,17 +63,51 @@ Xdut inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode
 .csparam ncyc = {ncyc}
 
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) v(sp) v(sn) v(xdut.gpp) v(xdut.gpn)
 run
+let gp0 = 1e3
+let sp0 = 1e3
+let gn0 = 1e3
+let sn0 = 1e3
+meas tran gp0 find v(xdut.gpp) at=0
+meas tran sp0 find v(sp) at=0
+meas tran gn0 find v(xdut.gpn) at=0
+meas tran sn0 find v(sn) at=0
+if abs(gp0) > 100 | abs(sp0) > 100 | abs(gn0) > 100 | abs(sn0) > 100
+  echo "Error: the level at t = 0 not measured"
+  quit 1
+end
+if abs(gp0 - sp0) > 1e-3 | abs(gn0 - sn0) > 1e-3
+  echo "Error: the level shift is not empty at t = 0 (gpp $&gp0, sp $&sp0, gpn $&gn0, sn $&sn0 V)"
+  quit 1
+end
 let cm = vector(ncyc)
 let dm = vector(ncyc)
+let lvp = vector(ncyc)
+let lvn = vector(ncyc)
 let k = 0
 while k < ncyc
   let te = k*tp + tp/2 - 5e-9
+  let op1 = 1e3
+  let on1 = 1e3
+  let sp1 = 1e3
+  let sn1 = 1e3
+  let gp1 = 1e3
+  let gn1 = 1e3
   meas tran op1 find v(outp) at=$&te
   meas tran on1 find v(outn) at=$&te
+  meas tran sp1 find v(sp) at=$&te
+  meas tran sn1 find v(sn) at=$&te
+  meas tran gp1 find v(xdut.gpp) at=$&te
+  meas tran gn1 find v(xdut.gpn) at=$&te
+  if abs(op1) > 100 | abs(on1) > 100 | abs(sp1) > 100 | abs(sn1) > 100 | abs(gp1) > 100 | abs(gn1) > 100
+    echo "Error: a sample of cycle $&k not measured"
+    quit 1
+  end
   let cm[k] = (op1 + on1)/2
   let dm[k] = op1 - on1
+  let lvp[k] = gp1 - sp1
+  let lvn[k] = gn1 - sn1
   let k = k + 1
 end
 let dlast = dm[ncyc-1]
@@ -100,9 +135,27 @@ let settle_cycles = kbad + 2
 if kbad >= ncyc - 1 | abs(dlast) > 0.02 | dpeak < 0.02
   let settle_cycles = 9999
 end
+
+* the level (gp - sp, each half) settled after the last sample more than 1 mV from its end value;
+* a miss among the last four samples is a level still moving
+let lplast = lvp[ncyc-1]
+let lnlast = lvn[ncyc-1]
+let klev = -1
+let k = 0
+while k < ncyc
+  if abs(lvp[k] - lplast) > 0.001 | abs(lvn[k] - lnlast) > 0.001
+    let klev = k
+  end
+  let k = k + 1
+end
+let level_cycles = klev + 2
+if klev >= ncyc - 4
+  let level_cycles = 9999
+end
+let level_mv = 1e3*(lplast + lnlast)/2
 let vocm_mv = abs(cm[ncyc-1] - vmid)*1e3
 let vdm_mv = dlast*1e3
 let kick_mv = dpeak*1e3
-print settle_cycles vocm_mv vdm_mv kick_mv
+print settle_cycles vocm_mv vdm_mv kick_mv level_cycles level_mv
 .endc
 .end

@@ -3,8 +3,9 @@ botdelta design review table
 
 The findings of the design reviews of botdelta are R1 to R7 from the review of the plan, S1 and
 S2 from the second review of the plan, C1 to C11 from the review of the first landing, E1 to E8
-from the review of the third landing, and D1 to D6 from the review of the first-integrator change
-(the first integrator on a level-shifted PMOS gate). Each row gives the failing case, its
+from the review of the third landing, D1 to D6 from the review of the first-integrator change
+(the first integrator on a level-shifted PMOS gate), G1 to G3 from the review of the fourth landing
+and W1 to W5 from the review of the wire-load and drawing plan. Each row gives the failing case, its
 severity, the fix as built (or the reason for none) and the test or run that covers it. Status is
 that of the run named in the README's results table (the clean-clone CI run at c9a192a). Rows still missed
 stand in signoff/pending with their best figures. Where a fix came after that run, the status
@@ -193,8 +194,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the refusal in model/sndr.py and model/integrator.py, with tests in tests/test_model.py
        (Reach); int2_step's stand-in test of a leaky amplifier in tests/test_decks.py; the fault
        caught by a computed figure, sndr_a 64.1 dB at fs_hot (Benches 23)
-     - fixed: the tests pass, and the fault is caught, sndr_a 64.07 dB at fs_hot, Mode A (limit
-       66 dB; 1.9 dB of margin, at that corner alone) (CI run at c9a192a)
+     - fixed: the tests pass. The fault int2_group2_pmos_short was caught, sndr_a 64.07 dB at
+       fs_hot, Mode A (CI run at c9a192a); it is retired since (G1), and the refusal stays
    * - E3
      - int1_offset, int1_settle, int1_ratio, the model's int2_ratio deck, clk, cmp, dac and
        mod_sine had no stand-in test. The decks that pick a worst had no test of unequal values
@@ -224,22 +225,25 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        the output's ceiling at vsum + abs(Vth,p), and the PMOS sized for sf_cold's current loads the
        summing node with 1 to 2 times CS1 and adds its drain-gate capacitance across CI1
      - high
-     - the first integrator on a level-shifted PMOS gate (botdelta architecture, "First
-       integrator, level-shifted PMOS gate"), reviewed in D1 to D6
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open (pending)
+     - the first integrator on a level-shifted PMOS gate: each half's PMOS gates on their own node
+       gp, coupled to the summing node by Cls (1 pF), with a battery Cb (0.5 pF) charged from the
+       CMFB reference's y and vcm in phi1 and placed across Cls in phi2; the PMOS at W 8 L 4 a
+       finger, half the old gate area (docs/design-notes.md, bd_int1 items 14 to 16)
+     - int1_window, int1_settle and ci1_cs1_ratio at every corner, both modes, on the extracted
+       block; int1_drop's sweep of the header's drop; ``make crossings``
+     - fixed: CI_STATUS_E5
    * - E6
      - the extracted bd_int1. Group 2's five fingers a half run ABBAABBAAB (centroid 0.2 pitch
        off), group 1's pair sits A|B about 19 um apart, and the halves are not mirrored (sp to
        vdd 93.3 fF against sn to vdd 82.6 fF), about 0.13 % of feedback-factor imbalance that
        turns common-mode noise on vctl and vdd into differential
      - medium
-     - even finger counts in a common-centroid order, mirrored stubs and track order, and the
-       halves' parasitics compared in the extraction, in the redrawn first integrator
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open
+     - the redrawn block: the n half the mirror of the p half, stubs and tracks included; six
+       group-2 fingers a half in a common-centroid row with group 1's finger beside the centre
+     - the halves' extracted parasitics compared in docs/design-notes.md (bd_int1 layout, the
+       redraw); ``signoff run signoff/bd_int1.toml`` (DRC, LVS, the layout fault)
+     - fixed: sp to vdd 70.87 / 71.00 fF, outp 82.05 / 83.21 fF; matched nets within 1.9 % to a
+       supply and within 0.25 fF to each other
    * - E7
      - the README and the datasheet said "low-threshold inverters" and "pseudo-differential",
        while bd_int1's inverter NMOS and headers are regular-Vt and each header and footer is
@@ -272,30 +276,32 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        poles at 1.02 to 1.03 against 0.90 for the cell as built
      - high
      - the header and footer stay on vctl and act within the phase through the coupling
-       capacitors, and the PMOS gate takes its level from a separate source
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open (not built)
+       capacitors. With the header kept, a battery charged from the vctl node still dragged the
+       CMFB back every phi1 (int1_startup_late 84 cycles at tt), so the battery takes its charge
+       from y, the CMFB reference integrator's output, which equals vctl within about 2 mV in the
+       settled loop (docs/design-notes.md, bd_int1 item 15)
+     - int1_startup and int1_startup_late at every corner, both modes; mod
+     - fixed: CI_STATUS_D1
    * - D2
      - int1_start and mod at any corner, with the level's hold node at 0 V. The battery charges to
        -0.9 V, the PMOS goes into triode and the integrator's gain falls near 0.3, and recovery
        takes about 70 cycles against the 64 allowed
      - high
-     - the level's hold node returns to vcm, so an empty battery gives the bias of the cell as
-       built, and vb - vcm is bounded to about -0.1 to +0.45 V. int1_start prints the level's
-       settling and runs with vcm late too
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open (not built)
+     - the level comes from y, which the CMFB reference drives from the supply ramp on; an empty
+       battery gives gp = vsum, the bias of the cell of the third landing. int1_start starts with
+       Cls and Cb empty and prints level_cycles and level_mv, with vcm late too. With vcm late
+       the level reaches 1.11 V at cycle 21 (D2's bound of about -0.1 to +0.45 V is not held
+       there) and settles by cycle 53; the start-up rows are met
+     - int1_startup, int1_startup_late (level_cycles and level_mv printed beside them)
+     - fixed: CI_STATUS_D2
    * - D3
      - int1_window at the window's top (1.27 V), where the PMOS keeps 0.30 to 0.38 V of Vsd. The
        expected figures rested on a PMOS at L 2, where design note 1 recorded about 35 dB for lvt
        devices
      - medium
-     - L 4 is the baseline (group 2 about W 48, group 1 W 8)
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open (not built)
+     - L 4: group 2 six fingers of W 8 a half (48 um), group 1 one finger of W 8
+     - int1_window at every corner, both modes, extracted; int1_step at the four crossings
+     - fixed: CI_STATUS_D3
    * - D4
      - int1_loop and the model's .noise at every corner. gp has no DC path, so gmin and leakage set
        it in the operating point, the held point moves far past 5 mV, and int1_pm and the noise
@@ -303,28 +309,97 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        to .noise
      - high
      - each summing-node to gp voltage is held at its transient value through 1 GOhm inside the
-       5 mV check, and the model adds the battery's noise
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open (not built)
+       5 mV check; the junction leakage of a few pA at the hot corners is taken out of each hold
+       in one pass (hold_corr_mv printed; over 20 mV refused). The model adds the battery's noise,
+       alpha_p^2 kT (2/Cb + 1/(Cls + Cgs)) a half, with alpha_p from int1_loop's held point at 0.1
+       Hz and Cb, Cls and Cgs from a charge deck (model/decks/int1_battery.sp)
+     - int1_pm at every corner; the model's noise_battery_uv; the stand-in tests of int1_loop
+       (gate holds, gate leakage, unheld gates) and of the battery's variance
+     - fixed: CI_STATUS_D4
    * - D5
      - int1_ratio with gp floating. A single step sees the PMOS's drain-gate capacitance scaled by
        the level-shift divider, while in band the loop sees all of it
      - high
-     - the ratio bench clocks the battery or holds gp - sp
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open (not built)
+     - int1_ratio holds gp - sp at vctl - vcm, with vctl held at the balance that a DC sweep in the
+       deck finds first, so the PMOS sits at its operating point; the drain-gate charge is read on
+       the gp holds (cgd_ff) and a missing one refused
+     - ci1_cs1_ratio at every corner, extracted; the stand-in tests of int1_ratio
+     - fixed: CI_STATUS_D5
    * - D6
      - a level source of capacitors and switches alone settles the header's drop at a fixed mix
        of node voltages, not at a target. The simplest source, vb = vctl, leaves the header about
        0.21 V of drop at fs_hot and about 7 % of its authority on the lagged path
      - medium
-     - the plan lists the level sources in order of simplicity, and a DC sweep of the header's
-       drop at every corner and crossing chooses
-     - open. The first integrator on a level-shifted PMOS gate is not built yet, and the rows
-       int1_window, int1_settle and ci1_cs1_ratio stay in signoff/pending
-     - open (not built)
+     - vb = vctl, chosen by int1_drop's DC sweep: the header keeps 0.21 to 0.28 V (three to four
+       times its vdsat) at every corner and at the hot 1.7 V and cold 1.9 V crossings, and the PMOS
+       stays saturated to 1.27 V of output everywhere but fs at 1.7 V, 85 C, Mode A (1.266 V); the
+       level is taken from y, vctl's value in the CMFB reference (D1)
+     - ``signoff sim signoff/botdelta.toml int1_drop --corner C --schematic`` at each corner and
+       crossing (docs/design-notes.md, bd_int1 item 14)
+     - fixed (design runs on the cell of CELL_COMMIT)
+   * - G1
+     - the fault run of the fourth landing's CI: int2_group2_pmos_short read sndr_a 64.07 dB at
+       fs_hot alone, because of the first integrator's window; a lifted fs_hot and a drawn bd_int2
+       would leave it uncaught
+     - high
+     - the fault is replaced (W3, W4): dac_int1_mux_tenfold_length, bd_dac's int1 mux drawn at
+       L 1.5 for 0.15, fails model_match at tt for its own reason. With the new first integrator
+       the old patch read sndr_a 70.5 dB at fs_hot (limit 66), and it is retired in the same change
+     - the faults check of ``signoff run signoff/botdelta.toml`` (fails = "spec:model_match")
+     - fixed: CI_STATUS_G1
+   * - G2
+     - signoff/pending's wire_loads: the phase lines, bs and bsb and the insides of bd_cmp, bd_dac
+       and bd_clkgen carry no wire load; clk_bp_delay_min reads 0.55 ns at ff_hot against 0.5 ns
+     - medium
+     - a floorplan and wire-load capacitors on every undrawn net (plan, "Floorplan and wire
+       loads")
+     - none yet
+     - open: not built (signoff/pending, wire_loads)
+   * - G3
+     - the spec runs took about 11,400 CPU-seconds, about 100 minutes on 2 cores; int1_settle
+       alone 2,537 s
+     - medium
+     - int1_settle made cheaper and the spec run's CPU seconds printed by CI
+     - none yet
+     - open: not built
+   * - W1
+     - the clock rows are judged in the clk bench on a flat 60 fF a line, which the modulator's
+       wire loads never reach
+     - medium
+     - one wire-load subcircuit that bd_mod and the clk and dac benches instantiate
+     - none yet
+     - open: not built (wire_loads)
+   * - W2
+     - the wire loads can push p1's rise out of mod's forced window
+     - medium
+     - p1's rise measured on the loaded modulator before the rows, the window moved with it
+     - mod's guard, which stops a run whose p1 rises outside the window
+     - open: not built (wire_loads)
+   * - W3
+     - a slip that makes model_match's open-loop replay leave int1's table gave an error and no
+       figure, counted as a crash and not a catch
+     - high
+     - model_match prints err_pct = 100 with replay_left_table = 1, the cycle, and the error on the
+       cycles before, when the replay leaves the table while the transistor x1 stays inside; a
+       transistor x1 outside it stays an error
+     - tests/test_match.py (Score: a known answer, a replay that leaves at cycle 3, a transistor
+       x1 past the reach, garbled inputs)
+     - fixed: CI_STATUS_W3
+   * - W4
+     - a slip in a drawn block reaches both sides of model_match, and a slip in bd_int2 moves no
+       model row by the 13 dB needed
+     - high
+     - the fault in bd_dac, which only the modulator simulates among the model's inputs and which
+       stays schematic. Its figure was estimated by hand first: 14 % at tt, Mode A; measured
+       27.7 % (docs/design-notes.md, Benches 34)
+     - the faults check (model_match at tt)
+     - fixed: CI_STATUS_W4
+   * - W5
+     - drawing bd_int2 before the new fault lands kills the old one
+     - medium
+     - the old patch is retired in the same change as the new fault lands; bd_int2 is not drawn
+     - signoff/botdelta.toml's [[fault]] entries
+     - fixed (no bd_int2 layout key yet)
 
 Departures from the specification's circuit
 -------------------------------------------
@@ -360,6 +435,18 @@ row says so.
        7f438aa, bd_int1 8), 8.15 to 22.6 uA in Mode A and 1.52 to 2.59 uA in Mode B for the
        whole block, a spread of 2.8 and 1.7 times. The CI run at c9a192a meets int1_gain (45.0
        dB at worst) and int1_offset (1.52 mV in Mode B) and misses int1_settle (0.43 %).
+   * - bd_int1's inverter PMOS take the summing node's signal through a level shift
+     - Each integrator is built from inverters (specification); the inverters of bd_int1 sit
+       between a header and a footer, both gates on the summing node (plan, "Blocks, ports and
+       budgets").
+     - Each half's PMOS gates are on their own node gp, coupled to the summing node by Cls (1 pF)
+       and held at y - vcm above it by a battery Cb (0.5 pF) that is charged in phi1 and placed
+       across Cls in phi2. No bias network is added: y is the CMFB reference's output.
+     - E5. With its gate on the summing node the PMOS left saturation above about 1.2 V of output
+       at the hot corners (int1_window 9.5 dB at fs_hot). The plan's section "First integrator,
+       level-shifted PMOS gate" gives the change, reviewed in D1 to D6.
+     - The CI run named in the README (int1_window, int1_settle and ci1_cs1_ratio at every
+       corner); int1_drop's sweep (docs/design-notes.md, bd_int1 item 14).
    * - bd_int1's headers are regular-Vt, and its footers are on vctl too
      - Low-threshold inverters are current-starved by header devices whose gates the CMFB
        drives (specification).
@@ -452,16 +539,16 @@ row says so.
        lines. The clk bench loads each line with 60 fF, and the dac bench drives the
        modulator's wire loads. bd_int1's extraction holds 4,132 fF of wiring (``signoff run
        signoff/bd_int1.toml`` on copies with the cell of 573a0e1, bd_int1 layout notes).
-   * - bd_int1's amplifier halves are not common-centroid
+   * - bd_int1's group 1 PMOS is one finger a half
      - The first integrator is drawn with its amplifier, its CMFB and a common-centroid
        unit-capacitor array with dummies (specification). Inverters interdigitated with dummies
        (plan).
-     - The capacitor array is common-centroid in a full dummy ring. The amplifier's fingers lie
-       between dummies, but group 2 runs ABBAABBAAB, group 1 is one finger a half side by side,
-       and the halves are not mirrored.
-     - None. It is finding E6, open.
-     - The figures are the design review's (E6). No project run compares the halves'
-       parasitics.
+     - The halves are mirrored, stubs and tracks included, and group 2's six PMOS fingers a half
+       have their centroid on the centre line. Group 1 has one finger a half, so its two fingers
+       sit one pitch either side of the centre line rather than on it.
+     - One finger of group 2's size keeps group 1 in the same model bin (D3); a centroid on the
+       line would need two fingers of W 4, another bin.
+     - docs/design-notes.md, bd_int1 layout (the redraw): the halves' extracted parasitics.
 
 The comparator (a StrongARM latch clocked by p1, with a NAND SR latch behind two inverters a
 side), the clock generator (a cross-coupled NOR pair with delay stages and drivers), the sampling

@@ -158,27 +158,35 @@ def integrator(step, ratio, name):
 
 
 def first_amplifier_noise(where):
-    """Summing-node noise density of bd_int1 in the held phi2 (int1_loop's operating point).
+    """Summing-node noise density of bd_int1 in the held phi2 (int1_loop's operating point), and
+    the PMOS's share of the gain there, alpha_p = gm_p / (gm_n + gm_p).
 
     ngspice has no periodic noise analysis: this .noise about the held point is an estimate of
     what phi2's end samples. Below the loop's crossover the summing node carries the amplifier's
     input-referred noise; above it the loop rolls the density off, which bounds the sampled white
-    variance. The holds of the bench are made noiseless. Fitted as white + flicker/f over 100 Hz
-    to 100 kHz.
+    variance. The holds of the bench (vctl, the CIs and the summing node to PMOS gate levels) are
+    made noiseless. Fitted as white + flicker/f over 100 Hz to 100 kHz.
     """
     noise_lines = [
+        "let alpha_p = $alpha_t",
+        "print alpha_p",
         "save all",
         "alter @rcip[noisy] = 0",
         "alter @rcin[noisy] = 0",
         "alter @rctlh[noisy] = 0",
+        "alter @rgpp[noisy] = 0",
+        "alter @rgpn[noisy] = 0",
         "alter @vdp[acmag] = 1",
         "noise v(sp,sn) vdp dec 20 10 1g",
-        "setplot noise1",
+        "setplot previous",
         "wrdata density.txt onoise_spectrum",
         ".endc",
     ]
-    run_deck("benches/int1_loop.sp", "int1_noise", where, extra_lines=noise_lines,
-             cut_at="* --- 4:")
+    figures, _ = run_deck("benches/int1_loop.sp", "int1_noise", where, extra_lines=noise_lines,
+                          cut_at="* --- 5:")
+    (alpha_p,) = need(figures, ["alpha_p"], "int1_noise")
+    if not 0.0 < alpha_p < 1.0:
+        raise BlockRunError(f"int1_noise: alpha_p = {alpha_p:g} is not a share of the gain")
     density_file = where["folder"] / "int1_noise" / "density.txt"
     if not density_file.is_file():
         raise BlockRunError("int1_noise: no density.txt written")
@@ -188,7 +196,15 @@ def first_amplifier_noise(where):
     frequency, density = data[:, 0], data[:, 1] ** 2
     white, flicker, sampled_white = fit_density(frequency, density, "int1_noise")
     return {"white_v2_hz": white, "flicker_v2": flicker, "sampled_white_v2": sampled_white,
-            "frequency": frequency, "density": density}
+            "frequency": frequency, "density": density, "alpha_p": alpha_p}
+
+
+def battery_run(where):
+    """Cls, Cb and the PMOS gate's own capacitance (the battery noise's Cgs) of bd_int1, a half,
+    from model/decks/int1_battery.sp."""
+    figures, _ = run_deck("model/decks/int1_battery.sp", "int1_battery", where)
+    cls, cb, cgs = need(figures, ["cls_pf", "cb_pf", "cgs_pf"], "int1_battery")
+    return {"cls_f": cls * 1e-12, "cb_f": cb * 1e-12, "cgs_f": cgs * 1e-12}
 
 
 def fit_density(frequency, density, run):
@@ -212,3 +228,15 @@ def fit_density(frequency, density, run):
 def ktc_variance(cs, temp_c):
     """kT/C of one integrator's input, 4kT/CS a sample, differential."""
     return 4.0 * BOLTZMANN * (temp_c + 273.15) / cs
+
+
+def battery_variance(alpha_p, cb, cls, cgs, temp_c):
+    """The level-shift battery's sampled noise in summing-node volts, a sample, differential:
+    alpha_p^2 kT (2/Cb + 1/(Cls + Cgs)) a half, twice that for both. .noise cannot see it."""
+    values = {"alpha_p": alpha_p, "Cb": cb, "Cls": cls, "Cgs": cgs, "temperature": temp_c}
+    bad = [name for name, value in values.items() if not np.isfinite(value)]
+    if bad or not 0.0 < alpha_p < 1.0 or cb <= 0 or cls <= 0 or cgs < 0:
+        raise ValueError("battery noise: " + ", ".join(f"{name} {value:g}" for name, value in values.items())
+                         + " are not a share and capacitances")
+    half = alpha_p ** 2 * BOLTZMANN * (temp_c + 273.15) * (2.0 / cb + 1.0 / (cls + cgs))
+    return 2.0 * half

@@ -37,12 +37,21 @@ def flicker_sequence(flicker_v2, fs_hz, count, rng):
     return np.fft.irfft(spectrum_k, n=count)
 
 
+def battery_noise(parameters):
+    """The first integrator's battery noise, a sample, differential (summing-node volts squared)."""
+    battery = parameters["battery"]
+    return blocks.battery_variance(parameters["noise"]["alpha_p"], battery["cb_f"], battery["cls_f"],
+                                   battery["cgs_f"], parameters["temp_c"])
+
+
 def input_noise(parameters, fs_hz, count, rng):
-    """e1 and e2 in full-scale units: kT/C of each input, and the first amplifier's noise."""
+    """e1 and e2 in full-scale units: kT/C of each input, the first amplifier's noise and its
+    battery's."""
     ktc1 = blocks.ktc_variance(parameters["int1"]["cs_f"], parameters["temp_c"])
     ktc2 = blocks.ktc_variance(parameters["int2"]["cs_f"], parameters["temp_c"])
     white = parameters["noise"]["sampled_white_v2"]
-    e1 = (rng.standard_normal(count) * np.sqrt(ktc1 + white)
+    battery = battery_noise(parameters)
+    e1 = (rng.standard_normal(count) * np.sqrt(ktc1 + battery + white)
           + flicker_sequence(parameters["noise"]["flicker_v2"], fs_hz, count, rng)) / FULL_SCALE
     e2 = rng.standard_normal(count) * np.sqrt(ktc2) / FULL_SCALE
     return e1, e2
@@ -114,17 +123,19 @@ def refused_line(levels, out, *runs):
 
 
 def block_parameters(where):
-    """The five block runs side by side, the longest first."""
-    step1, noise, step2, ratio1, ratio2 = blocks.side_by_side([
+    """The six block runs side by side, the longest first."""
+    step1, noise, step2, ratio1, ratio2, battery = blocks.side_by_side([
         (blocks.step_run, "benches/int1_step.sp", "int1", where),
         (blocks.first_amplifier_noise, where),
         (blocks.step_run, "benches/int2_step.sp", "int2", where),
         (blocks.ratio_run, "benches/int1_ratio.sp", "int1", where),
         (blocks.ratio_run, "model/decks/int2_ratio.sp", "int2", where),
+        (blocks.battery_run, where),
     ])
     int1, first = blocks.integrator(step1, ratio1, "int1")
     int2, second = blocks.integrator(step2, ratio2, "int2")
-    return int1, int2, {"int1": first, "int2": second, "noise": noise, "temp_c": where["temp_c"]}
+    return int1, int2, {"int1": first, "int2": second, "noise": noise, "battery": battery,
+                        "temp_c": where["temp_c"]}
 
 
 def main():
@@ -165,6 +176,7 @@ def main():
     lowest_hz = spectrum.DC_BINS * fs_hz / points
     noise = parameters["noise"]
     ktc1 = blocks.ktc_variance(parameters["int1"]["cs_f"], where["temp_c"])
+    battery = parameters["battery"]
     figures = {
         "sndr_db": sndr,
         "peak_dbfs": level,
@@ -173,10 +185,15 @@ def main():
         "noise_total_uv": 1e6 * FULL_SCALE * full_noise[at],
         "noise_quantization_uv": 1e6 * FULL_SCALE * ideal_noise[at],
         "noise_ktc_uv": 1e6 * np.sqrt(ktc1 / osr),
+        "noise_battery_uv": 1e6 * np.sqrt(battery_noise(parameters) / osr),
         "noise_amp_white_uv": 1e6 * np.sqrt(noise["sampled_white_v2"] / osr),
         "noise_amp_flicker_uv": 1e6 * np.sqrt(noise["flicker_v2"] * np.log(band_hz / lowest_hz)),
         "amp_white_nv_rthz": 1e9 * np.sqrt(noise["white_v2_hz"]),
         "amp_flicker_corner_hz": noise["flicker_v2"] / noise["white_v2_hz"],
+        "alpha_p": noise["alpha_p"],
+        "battery_cb_pf": 1e12 * battery["cb_f"],
+        "battery_cls_pf": 1e12 * battery["cls_f"],
+        "battery_cgs_pf": 1e12 * battery["cgs_f"],
         "int1_c": parameters["int1"]["c"],
         "int2_c": parameters["int2"]["c"],
         "int1_gain_db": parameters["int1"]["gain_db"],

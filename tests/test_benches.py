@@ -140,17 +140,22 @@ class Ratio(File):
                     integrating_cap_n=cs_n * self.nominal * (1 + error_n),
                     crossed_integrating=crossed_integrating, crossed_sampling=crossed_sampling)
 
+    @staticmethod
+    def effective_integrating(params, half):
+        return params["integrating_cap_" + half]
+
     def assert_ratio(self, params, error_pct):
         run = self.measured(params)
-        ratio_p = params["integrating_cap_p"] / params["sampling_cap_p"]
-        ratio_n = params["integrating_cap_n"] / params["sampling_cap_n"]
+        ci_p, ci_n = self.effective_integrating(params, "p"), self.effective_integrating(params, "n")
+        ratio_p = ci_p / params["sampling_cap_p"]
+        ratio_n = ci_n / params["sampling_cap_n"]
         self.assertAlmostEqual(run.figures["ratio_p"] / ratio_p, 1, delta=1e-4)
         self.assertAlmostEqual(run.figures["ratio_n"] / ratio_n, 1, delta=1e-4)
         self.assertAlmostEqual(run.figures["err_pct"], error_pct, delta=0.01)
-        ci = (params["integrating_cap_p"] + params["integrating_cap_n"]) / 2
         cs = (params["sampling_cap_p"] + params["sampling_cap_n"]) / 2
-        self.assertAlmostEqual(run.figures["ci_pf"] / (1e12 * ci), 1, delta=1e-4)
+        self.assertAlmostEqual(run.figures["ci_pf"] / (1e12 * (ci_p + ci_n) / 2), 1, delta=1e-4)
         self.assertAlmostEqual(run.figures["cs_pf"] / (1e12 * cs), 1, delta=1e-4)
+        return run
 
     def test_worse_on_p(self):
         self.assert_ratio(self.halves(0.012, -0.005), 1.2)
@@ -183,11 +188,41 @@ class Ratio(File):
         self.refused(params, "not measured")
 
 
+# the PMOS gates held at the level above the summing nodes: each gate's drain capacitance adds to
+# CI_eff whole (25 fF, 0.5 %), where a floating gate would pass it through the level shift's divider,
+# 1 pF against 2.5 pF, so the ratio would read 0.3 % lower
 class Int1Ratio(Ratio, unittest.TestCase):
     deck = "benches/int1_ratio.sp"
+    standin = "int_ratio_level.spice"
     target = "cells/bd_int1.spice"
+    figures = Ratio.figures + ("cgd_ff", "vctl_v")
     cs = 1e-12
     nominal = 5
+    gate_drain = 25e-15
+
+    def halves(self, error_p, error_n, crossed_integrating=0, crossed_sampling=0, crossed_gate=0):
+        params = super().halves(error_p - self.gate_drain / (self.cs * self.nominal),
+                                error_n - self.gate_drain / (1.1 * self.cs * self.nominal),
+                                crossed_integrating, crossed_sampling)
+        params.update(level_cap_p=1e-12, level_cap_n=1e-12, battery_cap_p=0.5e-12, battery_cap_n=0.5e-12,
+                      gate_cap=1e-12, gate_drain_cap=self.gate_drain, crossed_gate=crossed_gate,
+                      crossed_level=0)
+        return params
+
+    @staticmethod
+    def effective_integrating(params, half):
+        return params["integrating_cap_" + half] + params["gate_drain_cap"]
+
+    def test_gate_drain_charge(self):
+        run = self.assert_ratio(self.halves(0.0, 0.0), 0.0)
+        self.assertAlmostEqual(run.figures["cgd_ff"], 25.0, delta=0.01)
+        self.assertAlmostEqual(run.figures["vctl_v"], 0.7, delta=0.002)
+
+    def test_gate_drain_crossed(self):
+        self.refused(self.halves(0.0, 0.0, crossed_gate=1), "no drain-gate charge")
+
+    def test_no_gate_nodes(self):
+        self.refused(Ratio.halves(self, 0.0, 0.0), "no drain-gate charge", standin="int_ratio.spice")
 
 
 class Int2Ratio(Ratio, unittest.TestCase):
@@ -196,6 +231,52 @@ class Int2Ratio(Ratio, unittest.TestCase):
     cell = "bd_int2"
     cs = 0.2e-12
     nominal = 2.5
+
+
+# the model's battery deck: each half's level shift, battery and gate capacitance from charges at a
+# step of the held gate in phi2 and in phi1; halves of unequal sizes, so a mean taken from one half
+# or a capacitance counted twice reads another value
+class Int1Battery(File, unittest.TestCase):
+    deck = "model/decks/int1_battery.sp"
+    standin = "int_ratio_level.spice"
+    target = "cells/bd_int1.spice"
+    figures = ("cls_pf", "cb_pf", "cgs_pf")
+
+    def block(self, level_p, level_n, battery_p, battery_n, gate, crossed_level=0):
+        return dict(sampling_cap_p=1e-12, sampling_cap_n=1e-12, integrating_cap_p=5e-12,
+                    integrating_cap_n=5e-12, crossed_integrating=0, crossed_sampling=0,
+                    level_cap_p=level_p, level_cap_n=level_n, battery_cap_p=battery_p,
+                    battery_cap_n=battery_n, gate_cap=gate, gate_drain_cap=25e-15, crossed_gate=0,
+                    crossed_level=crossed_level)
+
+    # the gate's capacitance is gate_cap and its drain capacitance to the held output
+    def assert_battery(self, params):
+        run = self.measured(params)
+        level = (params["level_cap_p"] + params["level_cap_n"]) / 2
+        battery = (params["battery_cap_p"] + params["battery_cap_n"]) / 2
+        gate = params["gate_cap"] + params["gate_drain_cap"]
+        self.assertAlmostEqual(run.figures["cls_pf"] / (1e12 * level), 1, delta=1e-4)
+        self.assertAlmostEqual(run.figures["cb_pf"] / (1e12 * battery), 1, delta=1e-4)
+        self.assertAlmostEqual(run.figures["cgs_pf"] / (1e12 * gate), 1, delta=1e-4)
+
+    def test_case_a(self):
+        self.assert_battery(self.block(1e-12, 1.2e-12, 0.5e-12, 0.4e-12, 0.8e-12))
+
+    def test_case_b(self):
+        self.assert_battery(self.block(0.6e-12, 0.5e-12, 0.3e-12, 0.45e-12, 2e-12))
+
+    def test_level_shift_crossed(self):
+        self.refused(self.block(1e-12, 1e-12, 0.5e-12, 0.5e-12, 0.8e-12, crossed_level=1), "wrong sign")
+
+    def test_no_gate_nodes(self):
+        params = self.block(1e-12, 1e-12, 0.5e-12, 0.5e-12, 0.8e-12)
+        self.refused(params, "no gp in the cell", standin="int_ratio.spice")
+
+    # the phi1 step and its window fall after the run's end
+    def test_run_cut_short(self):
+        params = self.block(1e-12, 1e-12, 0.5e-12, 0.5e-12, 0.8e-12)
+        params.update(t3="520n")
+        self.refused(params, "not measured")
 
 
 # every line crosses vdd/2 its own delay after clk does; gaps, bottom-plate delays and skews are

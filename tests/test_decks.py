@@ -291,23 +291,80 @@ class Loop(Deck):
         self.refused(self.params(self.network("a", gm=-self.networks["a"]["gm"])))
 
 
+# the stand-in's gate nodes sit level_volts above the summing nodes and carry gate_share of the
+# transconductor's input; the held phi2 leaves them no DC path but the deck's holds
 class Int1Loop(Loop, unittest.TestCase):
     bench = "int1_loop"
+    standin = "int_network_level.spice"
     target = "cells/bd_int1.spice"
     figures = ("pm_deg", "ugf_hz", "pm_bare_deg", "ugf_bare_hz", "t_dc_db", "vctl_v", "vocm_v", "dvop_mv",
-               "dcm_mv")
+               "dcm_mv", "alpha_p", "level_mv", "hold_corr_mv")
     load = 0.22e-12
     networks = {
         "a": dict(gm=50e-6, ro=5e6, co=0.1e-12, cs=1e-12, ci=5e-12, pole=6e6),
         "b": dict(gm=25e-6, ro=2e6, co=0.05e-12, cs=1e-12, ci=5e-12, pole=30e6),
     }
 
+    # a level of 0 V keeps the deck's .ic (gp at vcm, as sp) in the stand-in's balance
+    def params(self, network, current=0.0, mode=0, share=0.3, gate_current=0.0, level=0.0):
+        values = super().params(network, current, mode)
+        values.update(gate_share=share, level_cap="1p", battery_cap="0.5p", level_volts=level,
+                      gate_current=gate_current)
+        return values
+
+    # alpha_p within 0.002 of the share, corrected for the finite loop gain (gm ro = 250 would
+    # read 0.4 % low); the held level within 0.05 mV
+    def test_gate_share(self):
+        for share in (0.3, 0.7):
+            run = self.measured(self.params(self.network("a"), share=share, level=0.15))
+            self.assertAlmostEqual(run.figures["alpha_p"], share, delta=0.002)
+            self.assertAlmostEqual(run.figures["level_mv"], 150.0, delta=0.05)
+
+    # int1_loop sets each hold's source for the drop that the leakage makes across its 1 GOhm: 8 pA
+    # into each summing node (beyond int2_loop's check) leaves the held point within 0.05 mV of the
+    # transient, and the correction reads the 8 mV drop
+    def test_summing_node_leakage(self):
+        network = self.network("a")
+        run = self.measured(self.params(network, current=8e-12))
+        self.assertLess(run.figures["dvop_mv"], 0.05)
+        self.assertAlmostEqual(run.figures["hold_corr_mv"], 8.0, delta=0.1)
+        self.assert_loop(run, network)
+
+    # 30 pA is a leaking block, not a junction: refused
+    def test_leakage_beyond_hold_check(self):
+        self.refused(self.params(self.network("a"), current=30e-12), "more than 20 pA through a 1 GOhm hold")
+
+    # 10 pA from each summing node into its gate returns through the gp hold and then the CI hold:
+    # both drops are 10 mV, and the corrected held point stays within 0.05 mV
+    def test_gate_leakage(self):
+        run = self.measured(self.params(self.network("a"), gate_current=10e-12))
+        self.assertLess(run.figures["dvop_mv"], 0.05)
+        self.assertAlmostEqual(run.figures["hold_corr_mv"], 10.0, delta=0.1)
+        self.assert_loop(run, self.network("a"))
+
+    def test_gate_leakage_beyond_hold_check(self):
+        self.refused(self.params(self.network("a"), gate_current=30e-12), "more than 20 pA through a 1 GOhm hold")
+
+    # without the gate holds the leak to vss sets gp in the operating point, far from the transient's
+    def test_gates_unheld(self):
+        def unheld(deck):
+            self.assertEqual(deck.count("alter rgpp = 1e9\nalter rgpn = 1e9\n"), 1)
+            return deck.replace("alter rgpp = 1e9\nalter rgpn = 1e9\n", "")
+        run = compose.run_file("benches/int1_loop.sp", self.standin, self.target,
+                               self.params(self.network("a")), edit=unheld)
+        self.assert_refused(run, "through a 1 GOhm hold")
+
+    # a cell without gpp and gpn: the holds reach nothing
+    def test_no_gate_nodes(self):
+        self.refused(self.params(self.network("a")), "no gp in the cell", standin="int_network.spice")
+
 
 class Int2Loop(Loop, unittest.TestCase):
     bench = "int2_loop"
     target = "cells/bd_int2.spice"
     cell = "bd_int2"
-    figures = Int1Loop.figures + ("vtrim_mv",)
+    figures = ("pm_deg", "ugf_hz", "pm_bare_deg", "ugf_bare_hz", "t_dc_db", "vctl_v", "vocm_v", "dvop_mv",
+               "dcm_mv", "vtrim_mv")
     load = 10e-15
     networks = {
         "a": dict(gm=20e-6, ro=10e6, co=20e-15, cs=0.2e-12, ci=0.5e-12, pole=40e6),
@@ -378,9 +435,46 @@ class Start(Deck):
         self.assertAlmostEqual(run.figures["kick_mv"], 5.0, delta=0.01)
 
 
+# the gate levels settle like the DM, each half at its own cycle; they read 0 V before cycle 1,
+# so the level starts empty
 class Int1Start(Start, unittest.TestCase):
     bench = "int1_start"
+    standin = "int_waveform_level.spice"
     target = "cells/bd_int1.spice"
+    figures = Start.figures + ("level_cycles", "level_mv")
+
+    def waveform(self, cm_time, dm_time, level_time_p=40.25, level_time_n=35.75, start_p=0.0, start_n=0.0,
+                 **change):
+        params = super().waveform(cm_time, dm_time, **change)
+        params.update(level_p=0.15, level_n=0.17, level_time_p=level_time_p, level_time_n=level_time_n,
+                      level_tau=3, level_start_p=start_p, level_start_n=start_n)
+        return params
+
+    def assert_level(self, params, cycles):
+        run = self.measured(params)
+        late = dict(params, cm_time=max(params["level_time_p"], params["level_time_n"]), dm_time=0)
+        self.assertEqual(self.expected_settle(late), cycles)
+        self.assertEqual(run.figures["level_cycles"], cycles)
+        self.assertAlmostEqual(run.figures["level_mv"], 160.0, delta=0.01)
+
+    def test_level_p_later(self):
+        self.assert_level(self.waveform(cm_time=44.75, dm_time=31.25), 41)
+
+    def test_level_n_later(self):
+        self.assert_level(self.waveform(cm_time=44.75, dm_time=31.25, level_time_p=35.75, level_time_n=60.25),
+                          61)
+
+    # the fourth last sample 1.6 mV from the last
+    def test_level_still_moving(self):
+        run = self.measured(self.waveform(cm_time=44.75, dm_time=31.25, level_time_n=119.25))
+        self.assertEqual(run.figures["level_cycles"], 9999)
+
+    def test_level_not_empty(self):
+        self.refused(self.waveform(cm_time=44.75, dm_time=31.25, start_p=0.05), "not empty")
+        self.refused(self.waveform(cm_time=44.75, dm_time=31.25, start_n=-0.002), "not empty")
+
+    def test_no_gate_nodes(self):
+        self.refused(self.waveform(cm_time=44.75, dm_time=31.25), "not measured", standin="int_waveform.spice")
 
 
 class Int2Start(Start, unittest.TestCase):

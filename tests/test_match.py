@@ -4,6 +4,8 @@ import unittest
 import numpy
 
 from model import blocks, match
+from model.integrator import Integrator
+from model.loop import replay_first
 from tests import compose
 
 DECK = "model/decks/mod_sine.sp"
@@ -130,6 +132,70 @@ class Record(unittest.TestCase):
 
     def test_p1_rises_late(self):
         self.assert_refused(self.run_deck(clock_delay=6.5e-9), "forced time points")
+
+
+class Score(unittest.TestCase):
+
+    # int1's table to +-1 full scale, gain 1000; u = 0.4 against y = -1 steps x1 by about 0.28:
+    # x' (1 + 1.2e-3) = x (1 + 1e-3) + 0.28 reaches 0.839 in three cycles and 1.118 in the fourth
+    def drifting(self):
+        x = numpy.linspace(-1.0, 1.0, 41)
+        stage = Integrator(0.2, x, -x / 1000)
+        replayed = replay_first(numpy.full(8, 0.4), numpy.full(8, -1.0), stage, 0.0)
+        expected = [0.0]
+        for _ in range(3):
+            expected.append((1.001 * expected[-1] + 0.28) / 1.0012)
+        return stage, replayed, numpy.array(expected[1:])
+
+    def figures(self, lines):
+        return {name: float(value) for name, value in
+                (compose.FIGURE.match(line).groups() for line in lines if compose.FIGURE.match(line))}
+
+    def test_inside_table(self):
+        transistor = numpy.concatenate([[0.0], numpy.linspace(-0.5, 0.5, 256)])
+        figures = match.score(transistor[1:] + 0.02, transistor, 1.0)
+        self.assertAlmostEqual(figures["err_pct"], 2.0, places=9)
+        self.assertEqual(figures["replay_left_table"], 0)
+        self.assertNotIn("replay_left_cycle", figures)
+        self.assertEqual(self.figures(match.report(figures)), {"err_pct": 2.0, "replay_left_table": 0})
+
+    def test_replay_leaves_table(self):
+        stage, replayed, expected = self.drifting()
+        numpy.testing.assert_allclose(replayed[:3], expected, rtol=0, atol=1e-12)
+        self.assertTrue(numpy.all(numpy.isnan(replayed[3:])))
+        # the transistor x1 0.05 under the replay while it lasts, inside the table throughout
+        transistor = numpy.concatenate([[0.0], expected - 0.05, numpy.full(5, 0.5)])
+        figures = match.score(replayed, transistor, stage.reach)
+        self.assertEqual(figures["err_pct"], match.LEFT_TABLE_PCT)
+        self.assertEqual(figures["replay_left_table"], 1)
+        self.assertEqual(figures["replay_left_cycle"], 3)
+        self.assertAlmostEqual(figures["err_before_left_pct"], 5.0 / (expected[2] - expected[0]), places=9)
+        lines = match.report(figures)
+        self.assertTrue(lines[0].startswith("note: the replay left int1's s(x) table at cycle 3"), lines)
+        self.assertEqual(self.figures(lines)["err_pct"], 100.0)
+        self.assertEqual(self.figures(lines)["replay_left_cycle"], 3)
+
+    def test_transistor_outside_table_fails(self):
+        transistor = numpy.linspace(-0.5, 0.5, 257)
+        transistor[200] = 1.01
+        with self.assertRaises(ValueError):
+            match.score(transistor[1:], transistor, 1.0)
+        stage, replayed, _ = self.drifting()
+        with self.assertRaises(ValueError):
+            match.score(replayed, numpy.full(9, 1.2), stage.reach)
+
+    def test_garbled_input_fails(self):
+        transistor = numpy.linspace(-0.5, 0.5, 257)
+        with self.assertRaises(ValueError):
+            match.score(transistor[1:], transistor[1:], 1.0)
+        broken = transistor.copy()
+        broken[50] = numpy.nan
+        with self.assertRaises(ValueError):
+            match.score(transistor[1:], broken, 1.0)
+        returning = transistor[1:].copy()
+        returning[100] = numpy.nan
+        with self.assertRaises(ValueError):
+            match.score(returning, transistor, 1.0)
 
 
 if __name__ == "__main__":

@@ -1,3 +1,5 @@
+import shutil
+import tempfile
 import threading
 import time
 import unittest
@@ -10,6 +12,7 @@ from model.integrator import Integrator
 from model.loop import modulate, replay_first
 from model import sndr
 from model.sndr import flicker_sequence
+from tests import compose
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -178,6 +181,96 @@ class Noise(unittest.TestCase):
             power = np.abs(np.fft.rfft(sequence)) ** 2 * 2 / (count * fs)
             ratios.append(power[band].sum() * fs / count / expected)
         self.assertAlmostEqual(np.mean(ratios), 1.0, delta=0.08)
+
+
+class Battery(unittest.TestCase):
+
+    # 2 x 0.25 x k 300.15 K x (2/0.5 pF + 1/(1 pF + 1 pF)) = 2 x 0.25 x 4.1441e-21 x 4.5e12
+    def test_known_numbers(self):
+        variance = blocks.battery_variance(0.5, 0.5e-12, 1e-12, 1e-12, 27.0)
+        self.assertAlmostEqual(variance / 9.3240e-9, 1.0, delta=1e-4)
+
+    # Cb and Cls swapped would read 2/1 pF + 1/(0.5 pF + 0.5 pF) = 3e12 against 4.667e12:
+    # 2 x 0.49 x k 358.15 K x 4.6667e12 = 2.2614e-8
+    def test_battery_counts_twice(self):
+        variance = blocks.battery_variance(0.7, 0.5e-12, 1e-12, 0.5e-12, 85.0)
+        self.assertAlmostEqual(variance / 2.2614e-8, 1.0, delta=1e-4)
+
+    def test_alpha_squared(self):
+        low = blocks.battery_variance(0.3, 0.5e-12, 1e-12, 1e-12, 27.0)
+        high = blocks.battery_variance(0.6, 0.5e-12, 1e-12, 1e-12, 27.0)
+        self.assertAlmostEqual(high / low, 4.0, places=9)
+
+    def test_garbled_inputs_fail(self):
+        for alpha, cb, cls, cgs in ((float("nan"), 0.5e-12, 1e-12, 1e-12), (1.2, 0.5e-12, 1e-12, 1e-12),
+                                    (0.0, 0.5e-12, 1e-12, 1e-12), (0.5, 0.0, 1e-12, 1e-12),
+                                    (0.5, 0.5e-12, -1e-12, 1e-12), (0.5, 0.5e-12, 1e-12, -1e-15),
+                                    (0.5, 0.5e-12, float("inf"), 1e-12)):
+            with self.assertRaises(ValueError):
+                blocks.battery_variance(alpha, cb, cls, cgs, 27.0)
+
+    def test_missing_parameter_fails(self):
+        parameters = {"noise": {"alpha_p": 0.5}, "battery": {"cb_f": 0.5e-12, "cls_f": 1e-12},
+                      "temp_c": 27.0}
+        with self.assertRaises(KeyError):
+            sndr.battery_noise(parameters)
+        with self.assertRaises(blocks.BlockRunError):
+            blocks.need({"cls_pf": 1.0, "cb_pf": 0.5}, ["cls_pf", "cb_pf", "cgs_pf"], "int1_battery")
+
+
+@unittest.skipIf(shutil.which("ngspice") is None, "ngspice is not on PATH")
+class BlockRuns(unittest.TestCase):
+    """The model's int1 noise and battery runs on stand-ins (tests/cases), as signoff would give
+    them: the stand-in as the netlist, its sizes as the corner's header."""
+
+    def where(self, folder, standin, params):
+        values = dict(compose.CORNER)
+        values.update(params)
+        (folder / "header.sp").write_text(".param " + " ".join(f"{k}={v}" for k, v in values.items()) + "\n")
+        (folder / "cell.sp").write_text(compose.standin_text(standin, None))
+        return {"folder": folder, "netlist": str(folder / "cell.sp"), "header": str(folder / "header.sp"),
+                "temp_c": 27.0}
+
+    @staticmethod
+    def network(share):
+        return dict(sampling_cap="1p", integrating_cap="5p", amplifier_gm=50e-6, output_resistance=5e6,
+                    output_cap=0.1e-12, pole_frequency=6e6, summing_current=0.0, mode=0, gate_share=share,
+                    level_cap="1p", battery_cap="0.5p", level_volts=0.0, gate_current=0.0)
+
+    # the stand-in's noise is white (its 1 kOhm and 5 MOhm resistors); a 1 GOhm gate hold left noisy
+    # puts 4 uV/rtHz on gp below 100 Hz, a flicker corner near 100 kHz, or a fit that fails
+    def test_noise_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for share in (0.3, 0.6):
+                noise = blocks.first_amplifier_noise(self.where(Path(folder), "int_network_level.spice",
+                                                                self.network(share)))
+                self.assertAlmostEqual(noise["alpha_p"], share, delta=0.002)
+                self.assertLess(noise["flicker_v2"] / noise["white_v2_hz"], 100.0)
+
+    def test_noise_run_without_gate_nodes_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            where = self.where(Path(folder), "int_network.spice", self.network(0.3))
+            with self.assertRaises(blocks.BlockRunError):
+                blocks.first_amplifier_noise(where)
+
+    def battery_params(self):
+        return dict(sampling_cap_p=1e-12, sampling_cap_n=1e-12, integrating_cap_p=5e-12, integrating_cap_n=5e-12,
+                    crossed_integrating=0, crossed_sampling=0, level_cap_p=1e-12, level_cap_n=1.2e-12,
+                    battery_cap_p=0.5e-12, battery_cap_n=0.4e-12, gate_cap=0.8e-12, gate_drain_cap=25e-15,
+                    crossed_gate=0, crossed_level=0)
+
+    def test_battery_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            battery = blocks.battery_run(self.where(Path(folder), "int_ratio_level.spice", self.battery_params()))
+        self.assertAlmostEqual(battery["cls_f"] / 1.1e-12, 1.0, delta=1e-4)
+        self.assertAlmostEqual(battery["cb_f"] / 0.45e-12, 1.0, delta=1e-4)
+        self.assertAlmostEqual(battery["cgs_f"] / 0.825e-12, 1.0, delta=1e-4)
+
+    def test_battery_run_without_gate_nodes_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            where = self.where(Path(folder), "int_ratio.spice", self.battery_params())
+            with self.assertRaises(blocks.BlockRunError):
+                blocks.battery_run(where)
 
 
 class Match(unittest.TestCase):

@@ -203,6 +203,7 @@ MODEL_PARTS = [
     ("noise_total_uv", "uV rms", "in-band noise and distortion at the peak"),
     ("noise_quantization_uv", "uV rms", "the ideal loop's, at the same level"),
     ("noise_ktc_uv", "uV rms", "kT/C of CS1, in band"),
+    ("noise_battery_uv", "uV rms", "first amplifier's level-shift battery, sampled (hand formula on block runs)"),
     ("noise_amp_white_uv", "uV rms", "first amplifier, white (estimate from .noise)"),
     ("noise_amp_flicker_uv", "uV rms", "first amplifier, flicker (estimate from .noise)"),
     ("amp_white_nv_rthz", "nV/rtHz", "first amplifier's white density at the summing node"),

@@ -1,4 +1,4 @@
-* stand-in for bd_int1 or bd_int2 (int1_loop, int2_loop): SC integrator on a transconductor with a second pole
+* stand-in for bd_int1 or bd_int2 (int2_loop; int1_loop on a cell without gate nodes): SC integrator on a transconductor with a second pole
 .subckt bd_int1 inp inn dp dn outp outn sp sn vctl vcm p1 p1b p1d p1db p2 p2b p2d p2db mode vdd vss
 
 * sampling capacitors and switches

@@ -25,6 +25,10 @@ XSN     sn     tpn    p2     vss    switch
 CIP     sp     ops    {integrating_cap_p}
 CIN     sn     ons    {integrating_cap_n}
 
+* output current balanced at vctl = 0.7 V, which int1_ratio finds before its steps
+BBLP    vcm    outp   I = 1e-9*(v(vctl) - 0.7)
+BBLN    vcm    outn   I = 1e-9*(v(vctl) - 0.7)
+
 * loads that the decks only hold
 ROP     outp   vcm    1meg
 RON     outn   vcm    1meg

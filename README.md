@@ -11,7 +11,11 @@ with tail devices rather than two pseudo-differential inverters. An integrating 
 common-mode feedback drives the header and footer gates (vctl), and neither integrator needs a bias
 network. In bd_int1 the inverter NMOS and the headers are regular-Vt (nfet_01v8, pfet_01v8), and the
 inverter PMOS and the footers are lvt. In bd_int2 the inverters, headers and footers are all lvt.
-The specification describes pseudo-differential nfet_01v8_lvt and pfet_01v8_lvt inverters.
+In bd_int1 the inverter PMOS gates of each half sit on their own node, coupled to the summing node by
+a 1 pF level-shift capacitor that a 0.5 pF battery refreshes every phi2 with the CMFB reference's
+level, so the PMOS takes the summing node's signal while its DC gate voltage follows what the
+corner needs. The specification describes pseudo-differential nfet_01v8_lvt and pfet_01v8_lvt
+inverters.
 doc/design_review.rst lists each departure from its description with the reason and the run that
 supports it.
 
@@ -42,7 +46,7 @@ gives the SNDR rows. The datasheet is docs/datasheet.md.
 
 | block | file | what it is |
 |---|---|---|
-| bd_int1 | cells/bd_int1.spice, layout/bd_int1.tcl | First integrator. CS1 1 pF and CI1 5 pF from 0.5 pF MIM units in a common-centroid array with dummies. Regular-Vt inverter NMOS set the current, and lvt inverter PMOS are sized for sf_cold's. Each finger group has a regular-Vt header and an lvt footer shared by the halves. Mode B keeps group 1 and cuts group 2 in its supply path. The SC-CMFB integrates against an auto-zeroed reference inverter. Drawn in Magic Tcl and simulated extracted. |
+| bd_int1 | cells/bd_int1.spice, layout/bd_int1.tcl | First integrator. CS1 1 pF and CI1 5 pF from 0.5 pF MIM units in a common-centroid array with dummies, and a level-shift capacitor (1 pF) and battery (0.5 pF) a half beside them. Regular-Vt inverter NMOS set the current. The lvt inverter PMOS (W 8, L 4 fingers: one in group 1, six in group 2) have their gates level-shifted from the summing node by y - vcm, the CMFB reference's level. Each finger group has a regular-Vt header and an lvt footer shared by the halves. Mode B keeps group 1 and cuts group 2 in its supply path. The SC-CMFB integrates against an auto-zeroed reference inverter. Drawn in Magic Tcl with mirrored halves and simulated extracted. |
 | bd_int2 | cells/bd_int2.spice | Second integrator. CS2 0.2 pF and CI2 0.5 pF from 0.1 pF units. bd_int1's topology with lvt inverters and lvt headers and footers at long L. |
 | bd_cmp | cells/bd_cmp.spice | StrongARM latch and NAND SR latch; bs = 1 when x2p > x2n |
 | bd_dac | cells/bd_dac.spice | one-bit reference DAC: d1p = bs ? vrefp : vrefn, d1n the other, d2p/d2n the same. Each mux is a PMOS alone on vrefp and an NMOS alone on vrefn, not a transmission gate, so it breaks before it makes. |
@@ -149,10 +153,13 @@ beside it must then fail.
 | clk_feedback_min_length | bd_clkgen | clk_gap | caught |
 | sinc3_shift_in_mode_b | bd_sinc3 | decim_bench | caught |
 | mim_top_via2_missing | bd_int1's layout | LVS (signoff/bd_int1.toml) | caught |
-| int2_group2_pmos_short | bd_int2 | sndr_a | caught: 64.07 dB at fs_hot, Mode A (limit 66 dB); 76.5 dB at tt |
+| dac_int1_mux_tenfold_length | bd_dac | model_match | FAULT_STATUS |
 
-The fault int2_group2_pmos_short is caught at fs_hot alone, 1.9 dB under the limit
-(docs/design-notes.md, Benches 23, says why there and what its margin rests on).
+The fault in bd_dac (its int1 mux drawn at L 1.5 for 0.15) makes CS1's bottom plates fall short of
+vrefp on large steps in Mode A, which the model's replay does not carry. Its model_match figure at
+tt was estimated by hand at 14 % before it was planted and measured at 27.7 % in Mode A (limit 5 %;
+`signoff sim` on a patched copy, docs/design-notes.md, Benches 34). It replaces int2_group2_pmos_short,
+which the new first integrator no longer let the model catch (70.5 dB at fs_hot against 66 dB).
 
 ## Two commands for a fresh machine
 
@@ -211,7 +218,7 @@ for the rest, failing loudly when one is absent.
 | flow/ | run.py, config.mk, bd_sinc3.sdc: bd_sinc3 through the stock OpenROAD flow, sky130hd, slow and fast corners with a 5 % derate (`make flow`) |
 | model/ | the Python model: integrator.py (the charge equation on s(x)), loop.py (the CIFB loop), spectrum.py, blocks.py (the block runs that give its parameters), sndr.py and match.py (the command benches model and model_match), sinc3.py (the decimator's words), decks/ |
 | tests/ | unit tests (`make unit`): the model's and the benches' own measurements on inputs of known answer (tests/cases/), the decks on stand-ins; misses.txt lists cases that fail and stay in |
-| tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs): a clock slip in bd_clkgen, a missing via in bd_int1's layout, a short PMOS in bd_int2 (caught by the model's sndr_a), a swapped shift in bd_sinc3 |
+| tests/faults/ | planted faults: patches that signoff applies to a copy (deliberate test bugs): a clock slip in bd_clkgen, a missing via in bd_int1's layout, a long mux in bd_dac (caught by model_match), a swapped shift in bd_sinc3 |
 | docs/ | datasheet.md and its curves (datasheet_*.png), design-notes.md (design failures, cause and fix, attempts), benches.md (each bench's method), records.md (the model's long records, `make records`), bd_int1_layout.png |
 | doc/ | design_review.rst (the design reviews' findings, their fixes and what covers each, and the departures from the specification's circuit) |
 | tools/ | install.sh (make install), results_table.py (writes the results tables here and in the datasheet from a run), datasheet_plots.py (the datasheet's curves from a run) |

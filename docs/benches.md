@@ -8,7 +8,8 @@ B costs what Mode A does. Clocks, phases and signals reach each block through 1 
 A measure that fails, or a reading outside the method's assumptions, ends the run with an error,
 so no figure is printed from a stale value. Every measure of int1_offset, int1_settle, the ratio
 decks, dac, clk and cmp is preset to a value it cannot take and checked. tests/test_decks.py and
-tests/test_benches.py run each deck on behavioural stand-ins of its blocks (tests/cases/), and
+tests/test_benches.py run each deck on behavioural stand-ins of its blocks (tests/cases/),
+tests/test_model.py runs the model's noise and battery runs on them, and
 tests/test_match.py runs model/decks/mod_sine.sp on a stand-in of bd_mod: known answers, unequal values in both orders wherever a deck takes a worst,
 and missing or garbled inputs that must fail (`make unit`).
 
@@ -49,7 +50,7 @@ small positive input ramps it through +-0.45 V a side at about 10 mV a cycle (in
 int2_step: 110 cycles of 25 mV, then 26 cycles of +0.1 V). The output and the summing nodes are
 sampled at each phi2 end (int2_step: cycles 51 to 185). A leaky amplifier's output settles where its
 summing node meets the input, so int2_step's strong drive and push take it to about +-0.3 V a side
-(the planted fault int2_group2_pmos_short reaches -0.33 / +0.31 V at fs_hot; docs/design-notes.md,
+(the retired planted fault int2_group2_pmos_short reached -0.33 / +0.31 V at fs_hot; docs/design-notes.md,
 Benches 19), while the 25 mV ramp
 crosses the balanced output as before.
 gain_db = 20 log10(-d vout / d vsum) between the two samples around the balanced output;
@@ -73,6 +74,16 @@ target (output CM within 30 mV of vcm, DM within 1 mV of its last value), plus o
 when the last sample misses, when the last DM is more than 20 mV from zero, or when the kick moved
 the DM by less than 20 mV (a dead block, or a DM loop that never left zero).
 
+int1_start also samples each half's gate level, gp - sp (the PMOS gate against its summing node),
+at each phi2 end. Every source starts at 0 V, so the level shift and the battery start empty; the
+deck sets no .ic, and it stops with an error when either gate is more than 1 mV from its summing node
+at t = 0.
+
+| figure | how |
+|---|---|
+| level_cycles | from the start of the ramp to the last sample of either half more than 1 mV from that half's last level, plus one; 9999 when one of the last four samples misses (a level still moving) |
+| level_mv | the last level, mean of the halves: the battery's vb - vcm (vb = y, the CMFB reference inverter's output) |
+
 int1_offset runs the same closure for 80 cycles: the settled input DM is the input-referred offset,
 vos_mv, the mean of the last four samples. kick_mv is the output DM's move from cycle 15 to cycle 20,
 54.1 to 58.7 mV on the cells as built at the five corners (docs/design-notes.md, Benches 15; CS1/CI1
@@ -95,24 +106,53 @@ than 10 % from CS1/CI1 (in - d), so that a dead or railed block gives no figure.
 
 A clocked transient of 96 cycles ends 5 ns before p2 falls. vctl and each CI's voltage are then held
 by sources (the CIs through 1 GOhm), the phases are frozen in phi2, and the operating point is
-solved again; the run fails if an output or summing node moved by more than 5 mV. Two AC runs
-inject a differential test current into sp/sn and into outp/outn, and the return ratio of the
-amplifier's transconductance follows from the two-port, T = z12 (z12 - z21) / (z11 z22 - z12^2).
-pm_deg = 180 + arg T at the first fall of abs(T) through 1.
+solved again; the run fails if an output or summing node moved by more than 5 mV.
+
+bd_int1's PMOS gates gpp and gpn have no DC path: the battery reaches them through switches and
+capacitors only, so in an operating point gmin or leakage would set them. int1_loop therefore holds
+each summing node to gate voltage (sp to gpp, sn to gpn) as it holds the CIs: a source through a
+resistor that is open (1e18 Ohm) during the transient and set after it to 1 GOhm and to the level at
+the transient's end. The gates start at vcm (.ic), as a battery charged from y = vcm puts them. The
+transient must hold the output CM, vctl and each level within 1 mV over its last cycle, and the 5 mV
+check covers gpp and gpn. At the hot corners the junctions on the summing nodes and gates leak a few
+pA, which the 1 GOhm holds turn into mV (7.6 pA and 7.8 mV at fs_hot); after a first operating point
+int1_loop takes each hold's drop out of its source and solves again. hold_corr_mv prints the largest
+drop, and a drop over 20 mV (a leaking or railed block) fails the run.
+
+The PMOS's share of the gain, alpha_p = gm_p / (gm_n + gm_p), is read in the held operating point at
+0.1 Hz, far below the gate holds' corner (1 GOhm with Cls and Cb, about 100 Hz), where the holds
+close the loop: a differential drive in series with the gate holds puts sp - sn at -alpha_p A / (1 +
+A) of it, and one in series with the CI holds at 1 / (1 + A) of it, which corrects the first for the
+finite gain A. The run fails when 1 / (1 + A) is not between 0 and 0.5, or alpha_p not between 0.02
+and 0.98 (a cell without gpp and gpn, where the holds reach nothing, reads 0). int1_loop prints
+alpha_p and level_mv, the held gp - sp, mean of the halves, with the loop's figures.
+
+Two AC runs inject a differential test current into sp/sn and into outp/outn, and the return ratio
+of the amplifier's transconductance follows from the two-port, T = z12 (z12 - z21) / (z11 z22 -
+z12^2). pm_deg = 180 + arg T at the first fall of abs(T) through 1.
 
 int2_loop also servoes its vctl hold on the output CM error through a low-pass of 1e6 s, closed in
 the operating point and open at every AC frequency; vtrim_mv prints how far it moved vctl.
 
 ## int1_ratio
 
-p2 and p2d are held closed and sp, sn held at vcm by sources. The outputs step by 0.2 V (outp up,
+p2 and p2d are held closed and sp, sn held at vcm by sources. A DC sweep first finds the vctl at
+which the held outputs' sources carry no current, and vctl is held there (vctl_v prints it); the
+PMOS gates are held at vctl - vcm above the summing nodes, the battery's level, so the PMOS works at
+its operating point. In band the battery holds gp - sp, so the loop sees the PMOS's whole
+drain-gate capacitance across CI1; a single step with gp floating would pass it through the level
+shift's divider, from a gate that leakage sets (docs/design-notes.md, Benches). The outputs step by 0.2 V (outp up,
 outn down), then the CS1 bottom plates (dp up, dn down) by 0.2 V; the charge into each held summing
 node over 100 ns from 10 ns before the step, less the same span before, gives CI_eff and CS_eff of
 each half. The charge is read from a meter, a current-controlled current source that copies the
 holding source's current into 1 pF, because ngspice's integral of a saved current misses half a
 time step at each of its jumps. Each charge keeps its sign: a step up pushes charge into sp and a
 step down draws it from sn, so a capacitor on the other half's output or DAC level reads negative
-and the run fails. err_pct = 100 abs(CI_eff / CS_eff / 5 - 1), the worse half. The model's
+and the run fails. err_pct = 100 abs(CI_eff / CS_eff / 5 - 1), the worse half. The
+charge through each gate's hold at the outputs' step is the PMOS's drain-gate capacitance, which
+reaches the summing node's meter through the hold and so is part of CI_eff; cgd_ff prints it (mean
+of the halves), and the run fails when either half's is under 0.5 fF or of the wrong sign (a cell
+without gpp and gpn, or a gate on the other half's output). The model's
 model/decks/int2_ratio.sp is the same deck on bd_int2 (CS2 and CI2, against 2.5).
 
 ## dac
@@ -145,9 +185,10 @@ both complements; skew_max_ns is the largest crossing difference between a line 
 
 A command bench (`python3 -m model sndr`), run at each corner and mode. It makes its own block runs
 through the corner's header and cell netlist, in its run folder: int1_step and int2_step for the
-s(x) tables, int1_ratio and model/decks/int2_ratio.sp for CS/CI from charges, and the transient,
-hold and operating-point check of int1_loop followed by a .noise run of the summing nodes
-(default solver; the bench's holds made noiseless). The five runs go side by side, at most three
+s(x) tables, int1_ratio and model/decks/int2_ratio.sp for CS/CI from charges, the transient, hold,
+operating-point check and alpha_p of int1_loop followed by a .noise run of the summing nodes
+(default solver; the bench's holds, the gate holds among them, made noiseless), and
+model/decks/int1_battery.sp for the battery's capacitors. The six runs go side by side, at most three
 at once, each ngspice on one thread in its own folder under $SIGNOFF_DIR; every run is let finish,
 and any failed run ends the bench with an error that names each failed run.
 
@@ -159,6 +200,16 @@ samples take it (its .noise density less the flicker fit, integrated over 10 Hz 
 flicker sequence of the fitted density (white + flicker/f over 100 Hz to 100 kHz); e2 holds kT/C of
 CS2. ngspice has no periodic noise analysis, so the amplifier's noise is an estimate from .noise
 about the held phi2 point. The seed is signoff's, or 1.
+
+e1 also holds the battery's sampled noise, which .noise cannot see: alpha_p^2 kT (2/Cb + 1/(Cls +
+Cgs)) a half and a cycle in summing-node volts, twice that differential, added as kT/C is. alpha_p
+comes from the noise run (int1_loop's held point). model/decks/int1_battery.sp holds sp, sn and the outputs
+at vcm, vctl and the gates 20 mV above them, and steps gpp up and gpn down by 0.2 V
+in phi2, then back in phi1: the summing node's charge gives Cls + Cb in phi2 and Cls in phi1, and the
+gate's own charge less Cls gives Cgs, the gate's capacitance to the rest of the cell at that bias
+(the PMOS's Cgs with its Cgd, Cgb and the switches' junctions), each the mean of the halves. It fails
+on a charge of the wrong sign (a half crossed), a Cls or Cb under 0.1 pF, or no charge at all (a
+cell without gpp and gpn).
 
 The model never extrapolates s(x). An integrator's reach is the least of its table's two ends; a
 step whose x or x' lies past it gives no number, so a level at which x1 or x2 leaves its reach in
@@ -173,8 +224,9 @@ side to the last row kept are dropped (a leaky amplifier repeats one point where
 | sndr_noiseless_db | the same loop without e1 and e2: quantization and the s(x) curves' distortion |
 | sqnr_db | the ideal loop (c1 = 0.2, c2 = 0.4, no s(x), no noise) |
 | noise_total_uv, noise_quantization_uv | in-band noise and distortion at the peak's level, full run and ideal loop |
-| noise_ktc_uv, noise_amp_white_uv, noise_amp_flicker_uv | the in-band parts of e1, from their densities |
+| noise_ktc_uv, noise_battery_uv, noise_amp_white_uv, noise_amp_flicker_uv | the in-band parts of e1, from their densities |
 | amp_white_nv_rthz, amp_flicker_corner_hz | the fitted summing-node density |
+| alpha_p, battery_cb_pf, battery_cls_pf, battery_cgs_pf | the battery noise's inputs: the PMOS's share and the capacitors, a half |
 | int1_c, int2_c, int1_gain_db, int2_gain_db | the block figures the model took |
 | x1_peak_fs, x2_peak_fs | the largest abs(x1), abs(x2) over the counted cycles at the peak's level |
 | x1_reach_fs, x2_reach_fs | each s(x) table's reach, the least of its two ends (full scale) |
@@ -200,7 +252,10 @@ The count starts at cycle 52 of the supply ramp's start: the replay needs only s
 loops, which come within 0.5 mV of their final values by cycle 40 at tt in both modes (docs/design-notes.md,
 Benches 21). The deck
 takes mod's numerical setting and guard (forced time points across p1's rise, gear at reltol 1e-3,
-KLU) and runs side by side with int1_step and int1_ratio. A replay that leaves int1's s(x) table fails.
+KLU) and runs side by side with int1_step and int1_ratio. The replay is open-loop, so a slip that the
+model does not carry makes it drift: when it leaves int1's s(x) table while the transistor x1 stays
+inside, err_pct is set to 100 and replay_left_table = 1, replay_left_cycle and err_before_left_pct
+are printed with a note; a transistor x1 outside the table is an error, with no figure.
 
 ## decim_flow
 

@@ -51,13 +51,24 @@ word's newest bit is the decision of four edges before.
 
 Each integrator samples its input on CS in phi1 and integrates CS/CI (in - d) onto CI in phi2,
 with bottom-plate sampling through lvt transmission gates. Its amplifier is a pair of inverters
-whose gates sit on the summing nodes (sp, sn), in two finger groups. The two halves of a group
+driven from the summing nodes (sp, sn), in two finger groups. The two halves of a group
 share one header (a PMOS from vdd) and one footer (an NMOS to vss), so each group is a
 complementary differential pair with tail devices. vctl drives every header and footer gate.
 Coupling capacitors from outp and outn move vctl within the phase. Refresh capacitors, charged
 between vcm and a reference Y in phi1, are placed between the outputs and vctl in phi2, which
 moves vctl toward Y plus the output common-mode error. Y is the output of an auto-zeroed
 switched-capacitor integrator of that error, built on one inverter.
+
+In bd_int1 only the NMOS gates sit on the summing nodes. Each half's PMOS gates (both groups) sit on
+their own node gp, coupled to the summing node by a level-shift capacitor Cls of 1 pF. A battery
+capacitor Cb of 0.5 pF is charged between Y and vcm in phi1 and placed across Cls in phi2, so gp
+sits at Y - vcm above the summing node and the PMOS takes the summing node's signal (0.74 of a step
+within the phase, all of it at low frequency). Y is the level that the header needs on vctl, so the
+PMOS's gate follows the corner and the PMOS keeps saturation up to about 1.37 V of output at
+every locked corner (a DC sweep, docs/design-notes.md, bd_int1 14); with its gate on the summing
+node it left saturation above about 1.2 V at the hot corners. The battery's sampled noise,
+alpha_p^2 kT (2/Cb + 1/(Cls + Cgs)) a half, alpha_p the PMOS's share of the gain, is invisible to
+.noise; the model adds it.
 
 In Mode B (mode = 1) a PMOS above group 2's header and an NMOS below its footer turn off, so group
 2 draws no current, and transmission gates between group 2's drains and the outputs open. No
@@ -70,11 +81,11 @@ cells/bd_int2.spice):
 | part | bd_int1 | bd_int2 |
 |---|---|---|
 | inverter NMOS, group 1 | nfet_01v8 (regular Vt), W 1, L 16.8 | nfet_01v8_lvt, W 0.42, L 6 |
-| inverter PMOS, group 1 | pfet_01v8_lvt, W 15.4, L 4 | pfet_01v8_lvt, W 2, L 4 |
+| inverter PMOS, group 1 | pfet_01v8_lvt, W 8, L 4, gate on gp | pfet_01v8_lvt, W 2, L 4 |
 | header, group 1, shared | pfet_01v8 (regular Vt), W 5.6, L 0.25 | pfet_01v8_lvt, W 0.42, L 12 |
 | footer, group 1, shared | nfet_01v8_lvt, W 5.6, L 0.5 | nfet_01v8_lvt, W 0.42, L 12 |
 | inverter NMOS, group 2 | nfet_01v8 (regular Vt), W 3, L 8 | nfet_01v8_lvt, W 2.52, L 6 |
-| inverter PMOS, group 2 | pfet_01v8_lvt, 5 fingers of W 19.8, L 4 | pfet_01v8_lvt, W 12, L 4 |
+| inverter PMOS, group 2 | pfet_01v8_lvt, 6 fingers of W 8, L 4, gate on gp | pfet_01v8_lvt, W 12, L 4 |
 | header, group 2, shared | pfet_01v8 (regular Vt), 2 fingers of W 18, L 0.25 | pfet_01v8_lvt, W 0.42, L 1 |
 | footer, group 2, shared | nfet_01v8_lvt, 2 fingers of W 18, L 0.5 | nfet_01v8_lvt, W 0.42, L 1 |
 | group 2 supply switches, shared | pfet_01v8 W 4 and nfet_01v8 W 2, L 0.15 | pfet_01v8 W 2 and nfet_01v8 W 1, L 0.15 |
@@ -82,6 +93,8 @@ cells/bd_int2.spice):
 | common-mode reference inverter, shared | pfet_01v8 W 2, L 0.5 and nfet_01v8 W 0.42, L 16.8, with a Mode A finger of pfet_01v8 W 8, L 0.5 and nfet_01v8 W 1, L 2 | pfet_01v8 W 0.42, L 12 and nfet_01v8_lvt W 0.42, L 16 |
 | sampling switches | nfet_01v8_lvt W 4 and pfet_01v8_lvt W 8, L 0.35 | nfet_01v8_lvt W 0.84 and pfet_01v8_lvt W 1.68, L 0.35 |
 | CS and CI, cap_mim_m3_1 units | 2 and 10 of 15.66 x 15.66 | 2 and 5 of 6.92 x 6.92 |
+| level shift Cls and battery Cb, cap_mim_m3_1 units | 2 and 1 of 15.66 x 15.66 | none |
+| battery switches | nfet_01v8_lvt W 1 and pfet_01v8_lvt W 2, L 0.35 | none |
 | wire loads | extracted from the drawn layout | estimated, ideal capacitors of 2 to 80 fF |
 
 The specification describes both integrators as pseudo-differential nfet_01v8_lvt and pfet_01v8_lvt
@@ -220,12 +233,14 @@ The SNDR rows come from the model, which runs the charge equations
     y = sign(x2 + osc)
 
 on each integrator's measured s(x) table (gain, offset and curve, from its step bench), its CS/CI
-ratio from charges, kT/C of CS1 and CS2, and the first amplifier's noise density, all simulated at
-the row's corner. A coherent sine of 2^16 points is swept over 12 levels from -40 to -1 dBFS; the
+ratio from charges, kT/C of CS1 and CS2, the first amplifier's noise density and the sampled noise
+of its level-shift battery, all simulated at the row's corner. A coherent sine of 2^16 points is swept over 12 levels from -40 to -1 dBFS; the
 spectrum is Hann-windowed and the noise and distortion summed over the band, DC and its leakage
 left out. ngspice has no periodic noise analysis and its devices are silent in transient: the first
 amplifier's noise is an estimate, from a .noise run about the held phi2 operating point, white and
-flicker fitted and turned into noise a sample.
+flicker fitted and turned into noise a sample. The battery's noise is the formula above on alpha_p,
+read in the same held point at 0.1 Hz, and on Cb, Cls and the gate's own capacitance, read from
+charges in a deck of their own (model/decks/int1_battery.sp).
 
 <!-- DATASHEET MODEL: generated by tools/results_table.py; do not edit by hand -->
 
@@ -320,10 +335,9 @@ Layout of bd_int1 (layout/bd_int1.tcl; `make plots`):
   SNDR figures here are the modulator's, from the bitstream's spectrum over the band; they are not
   figures of the words. A system that needs the whole band flat follows bd_sinc3 with a
   compensating filter or decimates by less.
-- Three rows stay unmet on the extracted bd_int1 after three recorded attempts each (signoff/pending,
-  docs/design-notes.md): ci1_cs1_ratio (the gain error of c1; the model takes the measured ratio),
-  int1_settle (Mode A at the cold and skewed corners) and int1_window (the first amplifier's output
-  window at the hot corners, where the model's SNDR on the measured s(x) shows what it costs).
+- int1_window is met at the five locked corners but not at fs and ff with 1.7 V and 85 C, outside
+  them (21.4 and 23.8 dB in Mode A, docs/design-notes.md, Crossings), where the model still meets
+  sndr_a and sndr_b (71.9 and 76.6 dB at worst).
 - The input, references and vcm are loaded by switched capacitors; their drivers must settle CS1's
   charge within phi1 and phi2 (half a clock period).
 - Not measured: reference current, PSRR, input-referred offset of the channel as a whole (the

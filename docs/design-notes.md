@@ -129,6 +129,64 @@ sigma 0.50 / 1.32 mV (30 samples at tt), power at tt 34.7 / 4.40 uW (Mode A / B)
 (int1_step): ss_cold and sf_cold at 1.9 V 48.6 to 49.2 dB; ff_hot and fs_hot at 1.7 V 44.9 to
 46.5 dB with the window at 6.8 to 14.4 dB; tt with res and cap high and low 48.3 to 48.6 dB.
 
+14. **E5: the PMOS gate moved off the summing node.** Each half's PMOS gates (group 1 and group 2)
+   now sit on their own node gp, coupled to the summing node by Cls (two 0.5 pF units), and a
+   battery Cb (one unit) is charged in phi1 and placed across Cls in phi2. The PMOS is W 8 L 4 a
+   finger, one finger in group 1 and six in group 2 (224 um2 of gate a half against 457 um2 before).
+   The battery's level was chosen by a DC sweep of the header's drop with every PMOS gate held at
+   vctl (benches/int1_drop.sp: phi2 held, summing nodes and outputs at vcm, vctl swept to the point
+   where the output sources carry no current). `signoff sim signoff/botdelta.toml int1_drop --corner C
+   --schematic --at mode=0,1`, with `--at vdd=1.7` at ff_hot and fs_hot and `--at vdd=1.9` at
+   ss_cold and sf_cold for the crossings, on CELL_COMMIT, gives (Mode A / Mode B):
+
+   | corner | vctl at balance (V) | header drop (V) | header vdsat (V) | PMOS ceiling h - vdsat (V) |
+   |---|---|---|---|---|
+   | tt | 0.913 / 0.931 | 0.245 / 0.237 | 0.070 / 0.070 | 1.425 / 1.438 |
+   | ss_cold | 0.647 / 0.665 | 0.233 / 0.226 | 0.057 / 0.056 | 1.371 / 1.384 |
+   | ff_hot | 1.164 / 1.180 | 0.257 / 0.249 | 0.081 / 0.081 | 1.482 / 1.494 |
+   | sf_cold | 0.593 / 0.610 | 0.219 / 0.209 | 0.061 / 0.062 | 1.378 / 1.391 |
+   | fs_hot | 1.213 / 1.234 | 0.281 / 0.273 | 0.077 / 0.076 | 1.467 / 1.481 |
+   | ff, 1.7 V, 85 C | 0.964 / 0.980 | 0.257 / 0.248 | 0.080 / 0.081 | 1.282 / 1.294 |
+   | fs, 1.7 V, 85 C | 1.013 / 1.034 | 0.281 / 0.273 | 0.077 / 0.076 | 1.266 / 1.282 |
+   | ss, 1.9 V, -40 C | 0.846 / 0.864 | 0.233 / 0.227 | 0.057 / 0.056 | 1.571 / 1.583 |
+   | sf, 1.9 V, -40 C | 0.792 / 0.808 | 0.217 / 0.209 | 0.062 / 0.062 | 1.578 / 1.590 |
+
+   With vb = vctl the header keeps 0.21 to 0.28 V, three to four times its vdsat, at every corner
+   and crossing, and the PMOS stays saturated up to 1.27 V of output or more everywhere but fs at
+   1.7 V, 85 C in Mode A (1.266 V, 4 mV short by this estimate). vctl itself is therefore the
+   level, the first source in the plan's order; item 15 takes its value from the CMFB's reference
+   integrator rather than from the vctl node.
+15. **D1 again: a battery charged from vctl drags the CMFB.** With Cb charged from the vctl node,
+   int1_start with vcm late (vlate = 1) took 84 / 74 cycles at tt, 69 / 65 at ss_cold and 65 / 62
+   at sf_cold (Mode A / Mode B, limit 64), against 42 for the cell of the third landing; the
+   output CM rang with a period near 40 cycles after vctl had reached 1.84 V. Cause: in phi1 the
+   two batteries (1 pF) share charge with the vctl node (about 0.45 pF of coupling capacitors and
+   header and footer gates), so each CMFB correction is mostly undone one phase later. Diagnostic
+   copies of the deck at tt, Mode A, vlate = 1 (not kept): Cb at 0.25, 1 and 2 pF a side 77, 90
+   and 98 cycles; the battery charged from an ideal buffer of vctl 42; gp held at vctl + (vsum -
+   vcm) by an ideal source 42. The drag, not the lag of the level, was the cause. Fix: the battery
+   is charged from y, the output of the CMFB's auto-zeroed reference integrator, which the refresh
+   capacitors copy onto vctl every phi2, so in the settled loop y at the end of phi1 equals vctl
+   within about 2 mV (0.9113 against 0.9133 V at tt in the copy), and the reference inverter, not the
+   vctl node, supplies the battery's charge. int1_start then reads 39 to 51 cycles at every corner,
+   both modes, vcm on time and late (bench runs on CELL_COMMIT).
+16. **R2: the battery's switches set the settling at ss_cold.** With minimum regular-Vt
+   transmission gates (W 0.42 / 0.84, L 0.15) for the battery, int1_settle read 6.08 % at
+   ss_cold, Mode A: at 1.7 V and -40 C a regular-Vt gate at the summing node's 0.9 V barely
+   conducts, so Cb joined the level-shift divider through a resistance of the order of the
+   phase's time constant and left a slow tail on gp. Diagnostic copies of the deck (not kept):
+   regular-Vt W 1 / 2 L 0.15 2.57 %; lvt W 1 / 2 L 0.35 0.074 %; lvt W 2 / 4 L 0.35 0.084 %. Fix:
+   lvt gates, W 1 / 2, L 0.35, for all eight battery switches a half.
+
+Figures of items 14 to 16: `signoff sim signoff/botdelta.toml BENCH --corner C --schematic -j 2` at
+each of the five corners on the cell of CELL_COMMIT, before its layout was redrawn. int1_step:
+int1_gain 47.5 dB at worst (ss_cold, Mode A), int1_window 41.3 dB at worst (sf_cold, Mode A),
+44.4 dB at fs_hot and 44.3 dB at ff_hot (9.5 and 18.7 dB on the cell of the third landing).
+int1_settle: 0.074 % at worst (ss_cold, Mode A; 0.43 % before), 0.057 % at fs_hot, 0.019 % at tt,
+Mode B 0.008 % at worst. int1_start: 39 to 51 cycles. mod at tt (both modes, both inputs), ss_cold
+and fs_hot (Mode A): ones density within 0.0039, no wrong decision, int1_vocm 8.9 mV and int2_vocm
+18.7 mV at worst, power 38.4 / 4.42 uW at tt (39.7 / 4.54 uW before).
+
 ## bd_int1 layout
 
 1. **Zero-width fingers.** Integer division in the finger split drew W = 0 devices (363 DRC
@@ -146,10 +204,55 @@ sigma 0.50 / 1.32 mV (30 samples at tt), power at tt 34.7 / 4.40 uW (Mode A / B)
    the switch and CMFB tier under the capacitors; 4.3 mV.
 9. **ci1_cs1_ratio (attempts).** Adjacent trunks 1.83 %; shielded, mirrored order 0.49 %; fingers
    equal to instances and CMFB shields 0.60 % at tt (0.26 % of it on the schematic, from the
-   amplifier's drain-gate capacitance). Open in signoff/pending.
+   amplifier's drain-gate capacitance). Closed by the redraw below.
 
-Layout figures: `signoff run signoff/bd_int1.toml` on copies of the project with the cell of
-573a0e1 (DRC, LVS and the fault pass; 74,649 um2; 4,132 fF of wiring).
+Layout figures of items 1 to 9: `signoff run signoff/bd_int1.toml` on copies of the project with
+the cell of 573a0e1 (DRC, LVS and the fault pass; 74,649 um2; 4,132 fF of wiring).
+
+The block was redrawn for the level-shifted PMOS gate (E5, E6). The script draws the p half and the
+shared devices; the n half is the same column list reversed, with left and right terminals swapped
+and every net replaced by its partner, and each half reaches a trunk bundle on its own side. Shared
+nets (vctl, mode, modeb, g, y, cfl, h1, h2) rise on metal3 near the centre line. The PMOS row reads
+`d A A B B B B a | b A A A A B B d` (A, a: the p half's group 2 and group 1; B, b: the n half's), so
+each half's six group-2 fingers have their centroid on the centre line and group 1's fingers sit
+one pitch either side of it. The unit array is 8 x 7 with its ring of dummies: CS1 and CI1 keep
+their common-centroid 6 x 4 block, and Cls and Cb take their own row inside the ring.
+
+10. **LVS failed on the first complete build** (nfet_01v8_lvt 10 in the layout against 18). The
+   battery switches had changed in the netlist (lvt, XBT1 from y) while the layout was drawn.
+   Fix: the battery switches have their own size line in the script.
+11. **vctl's wiring doubled** (116 to 241 fF) when it had trunks on both sides, which weakens the
+   coupling path of the CMFB. Fix: vctl rises on metal3 at the centre line and its tracks run only
+   to their stubs (103 fF).
+12. **Group 2's centroid sat 0.47 um off the centre line** while XH1 stood between group 1's
+   fingers. Fix: XH1 moved to the tier above; the centroid is exact.
+13. **Tier 0's NMOS dummies were drawn at group 2's size.** LVS drops shorted dummies and cannot
+   see it; the script's column list showed it. Fix: tier 0 sets its own dummy.
+14. **Tracks of the capacitor rows run the full width (attempt, reverted).** It added 20 to 27 fF
+   to sp, tpp, bpp and outp and barely moved the halves' differences.
+
+The halves' extracted wiring (`signoff extract signoff/bd_int1.toml bd_int1`, p / n, fF): sp to vdd
+70.87 / 71.00 and to vss 133.92 / 134.13; outp 82.05 / 83.21 and 146.43 / 147.47; gpp 38.24 / 37.92
+and 54.64 / 54.01; tpp 30.92 / 30.55 and 39.80 / 39.52; bpp 30.07 / 29.50 and 48.45 / 47.93; cbtp
+and cbbp within 0.1 %. The largest differences, bpp to vdd 1.9 % and o2p to vss 2.7 %, come from
+tracks where the halves interleave; every coupling between matched nets agrees within 0.25 fF.
+The old layout had sp 93.3 / 82.6 fF and outp 87.5 / 94.9 fF to vdd (E6).
+
+ci1_cs1_ratio with int1_ratio biasing the PMOS at its balance (Benches 27): 0.026 % at tt on the
+extracted block and 0.058 % at fs_hot on the schematic (bench runs on CELL_COMMIT); the CI run
+named in the README gives every corner. Before that bias was added the
+deck held the gates 20 mV above the summing nodes, and the extracted block read 0.101 % (tt), 0.116
+% (ss_cold), 0.115 % (ff_hot), 0.167 % (sf_cold) and 0.154 % (fs_hot), against 0.47 and 1.00 % at tt
+and fs_hot on the old layout; the halves' spread there came from the drain-gate capacitances'
+nonlinearity over the 0.2 V step, since reversed steps swapped the halves within 0.01 %. No trim
+finger across CS1 was drawn.
+
+Layout figures of the redraw: `signoff run signoff/bd_int1.toml -j 2` on CELL_COMMIT: DRC, LVS and
+the fault mim_top_via2_missing pass (63 MIM devices in the faulted layout against 15 in the
+schematic), 197.4 x 359.5 um (70,953 um2), 4,400 fF of wiring; int1_gain_drawn 44.2 dB at worst
+(ss_cold, Mode A). Ports without a trunk (the phases, vcm, inp, inn, dp, dn) are labelled on
+tracks inside the block, not at its edge; an abstract for place and route will need them brought
+out.
 
 ## bd_int2
 
@@ -580,6 +683,83 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    output CMs as the batch above, no wrong decision, and p1's rise inside the window at every
    point. `signoff run signoff/botdelta.toml` spent 1650 s on its rows and 161 s on its faults.
 
+Items 25 to 35 were made on the cell of CELL_COMMIT with `signoff sim signoff/botdelta.toml BENCH
+--corner C [--schematic] -j 2`, or on stand-ins in tests/cases where they say so.
+
+25. **int1_loop: gp was not in the held operating point (D4).** The deck of 3af1388 on the new
+   cell passed at tt (pm_deg 85.9 / 89.5), but a copy that printed gpp showed it 11 mV lower in
+   the held point than at the transient's end, unseen by the check, and T at 1 Hz read 45.5 dB
+   against 49.1 dB with the gates held. Fix: each sp to gpp and sn to gpn voltage held through
+   1 GOhm like the CIs, gpp and gpn in the 5 mV check, each level within 1 mV over the last cycle;
+   dvop_mv 0.089 / 0.204 mV at tt.
+26. **int1_loop: the holds carried the hot corners' junction leakage.** At fs_hot the held point
+   moved 7.76 / 7.93 mV (Mode A / B, schematic and extracted alike) against the 5 mV check: 7.6 pA
+   through the CI hold (the summing node's junctions, 3.85 pA on the cell of the third landing,
+   and the battery switches') and 2.8 pA through the gp hold. Regular-Vt switches on the phi1 side
+   of the battery moved it only to 6.7 mV (diagnostic copies, not kept). Fix: after the first
+   operating point each hold's source is set for the drop across its 1 GOhm, and the point is
+   solved again; at fs_hot hold_corr_mv reads 7.5 / 7.7 mV, dvop_mv 0.084 / 0.044 mV and pm_deg
+   87.5 / 89.9 deg on the extracted block. A drop over 20 mV fails the run.
+27. **int1_ratio: a floating gp sat where leakage put it (D5).** With the deck of 3af1388 the
+   operating point put gpp at 0.386 V against sp at 0.9 V, the PMOS in triode, and err_pct read
+   0.637 % at tt (schematic). Holding the gates 20 mV above the summing nodes gave 0.082 %, but at
+   fs_hot (schematic) one half's drain-gate charge came out at -1.27 fF, since the held gate
+   left the PMOS far from its operating point and the header node moved with the output step.
+   Fix: a DC sweep finds vctl at the outputs' balance, vctl is held there and the gates at vctl -
+   vcm above the summing nodes: err_pct 0.058 % at fs_hot (schematic) and 0.026 % at tt
+   (extracted), the halves within 0.002 of each other. The charge meters, integrators with no DC
+   path, are switched off for the sweep.
+28. **The model's noise run lost its plot.** The alpha_p AC runs before the .noise made ngspice
+   name the noise spectrum's plot noise2, so `setplot noise1` failed. Fix: `setplot previous`.
+29. **A missing gp node passes silently in ngspice.** `.ic` on a missing node is a warning, `save`
+   of one is silent, and an element naming `xdut.gpp` at the top level makes a new node. Fix: each
+   deck checks that the gate is reached (int1_loop refuses alpha_p outside 0.02 to 0.98,
+   int1_ratio a drain-gate charge under 0.5 fF, the battery deck no charge at all, int1_start a
+   failed measure of v(xdut.gpp)).
+30. **Stand-ins of the level-shifted gate (tests/cases).** A gate reset through a behavioural
+   source injected charge into the sp/gp pair and moved the stand-in's output CM by 335 mV; the
+   stand-in now switches a battery as the cell does. A gate leak to ground could not show that gp
+   is in the 5 mV check, since its current returns through both holds; the stand-in's leak runs
+   from sp into gp, as a battery switch's does.
+31. **alpha_p's check came before the loop's.** A dead amplifier failed as "no gp in the cell".
+   Fix: the 0.1 Hz run through the CI holds gives 1/(1 + A), checked first with the loop's own
+   message; alpha_p is corrected by it.
+32. **int1_start: a level still moving.** The last sample is its own end value, so "never settles"
+   needs a rule: 9999 when one of the last four samples is more than 1 mV from the last.
+33. **int1_start: the level with vcm late (D2).** With vlate = 1 the supply and y rise while vcm
+   is still at 0 V, so the battery charges to about y: the level reaches 1.11 V at cycle 21 in
+   both modes and settles by cycle 53 (Mode A) and 44 (Mode B), to 11.6 / 30.1 mV at tt; with vcm
+   on time it peaks at 0.128 / 0.118 V. D2's bound of about -0.1 to +0.45 V is not held while vcm
+   is late; int1_startup_late is met (42 / 41 cycles at tt).
+34. **The model's planted fault was no longer caught (G1, W3, W4).** With the new first integrator,
+   int2_group2_pmos_short read sndr_a 70.5 dB at fs_hot, Mode A (limit 66; `signoff sim
+   signoff/botdelta.toml model --corner fs_hot` on a copy with its patch applied), against 64.07 dB
+   on the cell of the third landing, where int1's window had lowered that corner. Once bd_int2 is
+   drawn its patch would reach no simulation at all. Fix: the patch is retired, and the new fault
+   dac_int1_mux_tenfold_length draws bd_dac's int1 mux at L 1.5 for 0.15. The NMOS on vrefn still
+   settle CS1's bottom plates in Mode A's phi2; the PMOS on vrefp, its source at 1.3 V, ramps them
+   at a near-constant current and leaves the larger steps short, so int1 takes less charge than
+   the equations say while the model's block runs (ideal phases, no DAC) do not see it.
+   Hand estimate, made before planting: a side deck of one mux device, the bottom-plate switch and
+   1 pF at tt (not kept) left 0.6 % of a 0.1 V step, 10.4 % of 0.6 V and 24 % of 0.78 V; the loop's
+   charge balance then makes the replay drift by about 0.0075 u a cycle, a peak of 0.31 and an rms
+   of 0.19 of full scale over the half-scale sine, against a swing of 1.36: model_match about 14 %
+   in Mode A, the replay inside int1's table (peak near 0.87 against a reach near 1.1); Mode B
+   settles. Measured (`signoff sim signoff/botdelta.toml model_match --corner tt -j 1` on a copy of
+   the work tree with the patch applied, cells of CELL_COMMIT): 27.67 % in Mode A, 0.477 % in Mode
+   B (clean 1.331 % and 0.442 %), the replay from -0.629 to +1.008 against a reach of 1.116. A probe
+   of the faulted deck (a 40-cycle sine, d1p and d1n saved; not kept) explains the factor of two:
+   in the modulator the PMOS leaves 0.10 V of a 0.6 V step, 1.6 times the side deck's, and the
+   plate still ramps when phi2 ends, so x1 lags into the next cycle and its swing falls to 1.12.
+   The same slip makes the dac bench stop ("the DAC outputs did not change by 0.8 V"); the faults
+   check runs model_match alone. model_match also prints a failing figure, err_pct = 100 with
+   replay_left_table = 1, when the replay leaves the table while the transistor x1 stays inside
+   (W3), so a stronger slip is still caught.
+35. **model_match rose with the new first integrator.** Clean, at tt: 1.331 % (Mode A) and 0.442 %
+   (Mode B) against 0.239 / 0.134 % on the cell of the third landing (limit 5 %), in the run of
+   item 34. Not traced further: the PMOS takes 0.74 of a step within the phase and all of it at low
+   frequency, which the s(x) table read at phi2's end does not separate.
+
 ## Crossings
 
 Each block's shortest bench once outside the five locked corners (supply against temperature, and
@@ -630,3 +810,26 @@ for it. The other three runs meet their rows, with x1 and x2 inside their tables
 same target at 17c138d, before the ratio decks read their charges by meters (Benches 16), gave
 75.91, 72.84 and 78.72 dB for the three runs with a figure, the same refusal at fs, Mode A, and -1
 dBFS alone refused at fs, Mode B.
+
+### The first integrator on its level-shifted PMOS gate at the crossings
+
+bd_int1 redrawn for the level-shifted PMOS gate, extracted, the other blocks from their netlists:
+`signoff sim signoff/botdelta.toml int1_step --corner C --at vdd=V -j 2` and `signoff sim
+signoff/botdelta.toml model --corner C --at vdd=1.7 --at mode=0,1 -j 2` (the runs of `make
+crossings`) on the cells of CELL_COMMIT, Mode A / Mode B.
+
+| crossing | int1_gain (dB) | int1_window (>= 40 dB) | model sndr_db (limit), peak |
+|---|---|---|---|
+| ss, 1.9 V, -40 C | 47.0 / 47.7 | 46.3 / 46.8 | |
+| sf, 1.9 V, -40 C | 48.0 / 47.8 | 46.6 / 46.8 | |
+| ff, 1.7 V, 85 C | 44.6 / 45.3 | 23.8 / 27.4 | 72.17 (66) at -8 dBFS / 76.63 (72) at -10 dBFS |
+| fs, 1.7 V, 85 C | 43.7 / 44.8 | 21.4 / 25.5 | 71.95 (66) at -10 dBFS / 76.92 (72) at -10 dBFS |
+
+The model now gives a figure at fs with 1.7 V in Mode A (none before), and all four model runs meet
+their rows with no level refused at the peak. int1_window still misses at the hot 1.7 V crossings
+(21.4 and 23.8 dB, against 5.9 and 13.9 dB on the cell of the third landing), where int1_drop
+gives the PMOS's ceiling h - vdsat at 1.266 and 1.282 V against the 1.27 V of the window's top: at
+85 C the lvt PMOS needs only 0.39 to 0.48 V of Vsg, and with 1.7 V the header's 0.25 to 0.28 V of
+drop leaves too little above 1.27 V. It stands in signoff/pending as an own row. The way on is a
+smaller header drop at the hot corners (a wider header, or a level a little above y - vcm), which
+int1_drop can size; the cold corners keep 0.21 V of drop against a vdsat of 0.06 V.
