@@ -336,7 +336,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        level is taken from y, vctl's value in the CMFB reference (D1)
      - ``signoff sim signoff/botdelta.toml int1_drop --corner C --schematic`` at each corner and
        crossing (docs/design-notes.md, bd_int1 item 14)
-     - fixed (design runs on the cell of CELL_COMMIT)
+     - fixed (design runs on the cell of 808e013)
    * - G1
      - the fault run of the fourth landing's CI: int2_group2_pmos_short read sndr_a 64.07 dB at
        fs_hot alone, because of the first integrator's window; a lifted fs_hot and a drawn bd_int2

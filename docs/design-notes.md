@@ -137,7 +137,7 @@ sigma 0.50 / 1.32 mV (30 samples at tt), power at tt 34.7 / 4.40 uW (Mode A / B)
    vctl (benches/int1_drop.sp: phi2 held, summing nodes and outputs at vcm, vctl swept to the point
    where the output sources carry no current). `signoff sim signoff/botdelta.toml int1_drop --corner C
    --schematic --at mode=0,1`, with `--at vdd=1.7` at ff_hot and fs_hot and `--at vdd=1.9` at
-   ss_cold and sf_cold for the crossings, on CELL_COMMIT, gives (Mode A / Mode B):
+   ss_cold and sf_cold for the crossings, on 808e013, gives (Mode A / Mode B):
 
    | corner | vctl at balance (V) | header drop (V) | header vdsat (V) | PMOS ceiling h - vdsat (V) |
    |---|---|---|---|---|
@@ -169,7 +169,7 @@ sigma 0.50 / 1.32 mV (30 samples at tt), power at tt 34.7 / 4.40 uW (Mode A / B)
    capacitors copy onto vctl every phi2, so in the settled loop y at the end of phi1 equals vctl
    within about 2 mV (0.9113 against 0.9133 V at tt in the copy), and the reference inverter, not the
    vctl node, supplies the battery's charge. int1_start then reads 39 to 51 cycles at every corner,
-   both modes, vcm on time and late (bench runs on CELL_COMMIT).
+   both modes, vcm on time and late (bench runs on 808e013).
 16. **R2: the battery's switches set the settling at ss_cold.** With minimum regular-Vt
    transmission gates (W 0.42 / 0.84, L 0.15) for the battery, int1_settle read 6.08 % at
    ss_cold, Mode A: at 1.7 V and -40 C a regular-Vt gate at the summing node's 0.9 V barely
@@ -179,7 +179,7 @@ sigma 0.50 / 1.32 mV (30 samples at tt), power at tt 34.7 / 4.40 uW (Mode A / B)
    lvt gates, W 1 / 2, L 0.35, for all eight battery switches a half.
 
 Figures of items 14 to 16: `signoff sim signoff/botdelta.toml BENCH --corner C --schematic -j 2` at
-each of the five corners on the cell of CELL_COMMIT, before its layout was redrawn. int1_step:
+each of the five corners on the cell of 808e013, before its layout was redrawn. int1_step:
 int1_gain 47.5 dB at worst (ss_cold, Mode A), int1_window 41.3 dB at worst (sf_cold, Mode A),
 44.4 dB at fs_hot and 44.3 dB at ff_hot (9.5 and 18.7 dB on the cell of the third landing).
 int1_settle: 0.074 % at worst (ss_cold, Mode A; 0.43 % before), 0.057 % at fs_hot, 0.019 % at tt,
@@ -239,7 +239,7 @@ tracks where the halves interleave; every coupling between matched nets agrees w
 The old layout had sp 93.3 / 82.6 fF and outp 87.5 / 94.9 fF to vdd (E6).
 
 ci1_cs1_ratio with int1_ratio biasing the PMOS at its balance (Benches 27): 0.026 % at tt on the
-extracted block and 0.058 % at fs_hot on the schematic (bench runs on CELL_COMMIT); the CI run
+extracted block and 0.058 % at fs_hot on the schematic (bench runs on 808e013); the CI run
 named in the README gives every corner. Before that bias was added the
 deck held the gates 20 mV above the summing nodes, and the extracted block read 0.101 % (tt), 0.116
 % (ss_cold), 0.115 % (ff_hot), 0.167 % (sf_cold) and 0.154 % (fs_hot), against 0.47 and 1.00 % at tt
@@ -247,7 +247,7 @@ and fs_hot on the old layout; the halves' spread there came from the drain-gate 
 nonlinearity over the 0.2 V step, since reversed steps swapped the halves within 0.01 %. No trim
 finger across CS1 was drawn.
 
-Layout figures of the redraw: `signoff run signoff/bd_int1.toml -j 2` on CELL_COMMIT: DRC, LVS and
+Layout figures of the redraw: `signoff run signoff/bd_int1.toml -j 2` on 808e013: DRC, LVS and
 the fault mim_top_via2_missing pass (63 MIM devices in the faulted layout against 15 in the
 schematic), 197.4 x 359.5 um (70,953 um2), 4,400 fF of wiring; int1_gain_drawn 44.2 dB at worst
 (ss_cold, Mode A). Ports without a trunk (the phases, vcm, inp, inn, dp, dn) are labelled on
@@ -683,7 +683,7 @@ int2's own window (gain_min_db, no row for int2) reads 15.8 to 26 dB at the hot 
    output CMs as the batch above, no wrong decision, and p1's rise inside the window at every
    point. `signoff run signoff/botdelta.toml` spent 1650 s on its rows and 161 s on its faults.
 
-Items 25 to 35 were made on the cell of CELL_COMMIT with `signoff sim signoff/botdelta.toml BENCH
+Items 25 to 35 were made on the cell of 808e013 with `signoff sim signoff/botdelta.toml BENCH
 --corner C [--schematic] -j 2`, or on stand-ins in tests/cases where they say so.
 
 25. **int1_loop: gp was not in the held operating point (D4).** The deck of 3af1388 on the new
@@ -746,7 +746,7 @@ Items 25 to 35 were made on the cell of CELL_COMMIT with `signoff sim signoff/bo
    of 0.19 of full scale over the half-scale sine, against a swing of 1.36: model_match about 14 %
    in Mode A, the replay inside int1's table (peak near 0.87 against a reach near 1.1); Mode B
    settles. Measured (`signoff sim signoff/botdelta.toml model_match --corner tt -j 1` on a copy of
-   the work tree with the patch applied, cells of CELL_COMMIT): 27.67 % in Mode A, 0.477 % in Mode
+   the work tree with the patch applied, cells of 808e013): 27.67 % in Mode A, 0.477 % in Mode
    B (clean 1.331 % and 0.442 %), the replay from -0.629 to +1.008 against a reach of 1.116. A probe
    of the faulted deck (a 40-cycle sine, d1p and d1n saved; not kept) explains the factor of two:
    in the modulator the PMOS leaves 0.10 V of a 0.6 V step, 1.6 times the side deck's, and the
@@ -816,7 +816,7 @@ dBFS alone refused at fs, Mode B.
 bd_int1 redrawn for the level-shifted PMOS gate, extracted, the other blocks from their netlists:
 `signoff sim signoff/botdelta.toml int1_step --corner C --at vdd=V -j 2` and `signoff sim
 signoff/botdelta.toml model --corner C --at vdd=1.7 --at mode=0,1 -j 2` (the runs of `make
-crossings`) on the cells of CELL_COMMIT, Mode A / Mode B.
+crossings`) on the cells of 808e013, Mode A / Mode B.
 
 | crossing | int1_gain (dB) | int1_window (>= 40 dB) | model sndr_db (limit), peak |
 |---|---|---|---|
