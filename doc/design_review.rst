@@ -7,7 +7,9 @@ from the review of the third landing, D1 to D6 from the review of the first-inte
 (the first integrator on a level-shifted PMOS gate), G1 to G3 from the review of the fourth landing
 and W1 to W5 from the review of the wire-load and drawing plan. Each row gives the failing case, its
 severity, the fix as built (or the reason for none) and the test or run that covers it. Status is
-that of the run named in the README's results table (the clean-clone CI run at c9a192a). Rows still missed
+that of the run named in the README's results table (the clean-clone CI run at aa82660) where a
+row names that run; a row that names the run at c9a192a gives that earlier run's figure, on the
+cell of the third landing, and was not restated. Rows still missed
 stand in signoff/pending with their best figures. Where a fix came after that run, the status
 says so.
 
@@ -40,7 +42,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - high
      - tail current for 8 uA (Mode A) and 0.8 uA (Mode B) at the weakest corner
      - own row int1_settle (charge left unsettled, read after the following phi1, <= 0.1 %)
-     - open: int1_settle 0.43 % at ss_cold, Mode A, extracted, CI run at c9a192a (pending)
+     - open: int1_settle 0.61 % at fs_hot, Mode A, extracted, CI run at aa82660 (pending; 0.074 % on
+       the schematic)
    * - R3
      - the modulator at ss_cold: a level-shifting CMFB leaves int1's output CM near 0.66 V and
        CS2 pumps int2 into a rail
@@ -75,7 +78,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - high
      - int1_ratio measures charges with sp and sn held at vcm, on the extracted block
      - locked row ci1_cs1_ratio (int1_ratio.err_pct)
-     - open: 0.47 % at tt, 1.00 % at fs_hot, extracted, read by the meters of E3 (CI run at c9a192a, pending)
+     - fixed: 0.020 to 0.036 % at every corner, extracted, on the level-shifted PMOS gate (CI run at
+       aa82660)
    * - S1
      - refresh capacitors that dump onto a fixed reference only share charge: the CMFB cannot
        integrate its error
@@ -96,7 +100,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - PMOS sized for R2's floor at ss_cold and sf_cold with the header nearly on; header and
        footer starve it at tt and the hot corners
      - int1_gain, int2_gain, int1_settle at every corner
-     - fixed: int1_gain and int2_gain met at every corner; int1_settle open (CI run at c9a192a)
+     - fixed: int1_gain and int2_gain met at every corner; int1_settle open (CI run at aa82660)
    * - C2
      - the modulator at fs_hot, Mode B: int1's CMFB out of range, int2's vctl kicked 0.3 V a
        cycle by leakage of the off mode switches
@@ -143,7 +147,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - the change is read at the end of the following phi1; a real bd_int2 loads each copy, its
        CS2 taking the DAC level in phi2
      - own row int1_settle
-     - guarded: the row runs at every corner, both modes; open at 0.43 % (CI run at c9a192a)
+     - guarded: the row runs at every corner, both modes; open at 0.61 % (CI run at aa82660)
    * - C8
      - cmp with a comparator that toggles every clock: every small decision reverses the last
      - medium
@@ -231,7 +235,9 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        finger, half the old gate area (docs/design-notes.md, bd_int1 items 14 to 16)
      - int1_window, int1_settle and ci1_cs1_ratio at every corner, both modes, on the extracted
        block; int1_drop's sweep of the header's drop; ``make crossings``
-     - fixed: CI_STATUS_E5
+     - fixed: int1_window 40.5 dB and ci1_cs1_ratio 0.036 % at worst, met at every corner; int1_settle
+       0.61 % at fs_hot, Mode A, still open on the extracted block (pending; 0.074 % on the schematic)
+       (CI run at aa82660)
    * - E6
      - the extracted bd_int1. Group 2's five fingers a half run ABBAABBAAB (centroid 0.2 pitch
        off), group 1's pair sits A|B about 19 um apart, and the halves are not mirrored (sp to
@@ -281,7 +287,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        from y, the CMFB reference integrator's output, which equals vctl within about 2 mV in the
        settled loop (docs/design-notes.md, bd_int1 item 15)
      - int1_startup and int1_startup_late at every corner, both modes; mod
-     - fixed: CI_STATUS_D1
+     - fixed: int1_startup 40 cycles and int1_startup_late 38 to 51 at every corner (CI run at
+       aa82660)
    * - D2
      - int1_start and mod at any corner, with the level's hold node at 0 V. The battery charges to
        -0.9 V, the PMOS goes into triode and the integrator's gain falls near 0.3, and recovery
@@ -293,7 +300,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        the level reaches 1.11 V at cycle 21 (D2's bound of about -0.1 to +0.45 V is not held
        there) and settles by cycle 53; the start-up rows are met
      - int1_startup, int1_startup_late (level_cycles and level_mv printed beside them)
-     - fixed: CI_STATUS_D2
+     - fixed: int1_startup_late 51 cycles at worst (CI run at aa82660)
    * - D3
      - int1_window at the window's top (1.27 V), where the PMOS keeps 0.30 to 0.38 V of Vsd. The
        expected figures rested on a PMOS at L 2, where design note 1 recorded about 35 dB for lvt
@@ -301,7 +308,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
      - medium
      - L 4: group 2 six fingers of W 8 a half (48 um), group 1 one finger of W 8
      - int1_window at every corner, both modes, extracted; int1_step at the four crossings
-     - fixed: CI_STATUS_D3
+     - fixed: int1_window 40.5 dB at worst, sf_cold, Mode A (CI run at aa82660); 21.4 to 27.4 dB at the
+       hot 1.7 V crossings (pending, own key)
    * - D4
      - int1_loop and the model's .noise at every corner. gp has no DC path, so gmin and leakage set
        it in the operating point, the held point moves far past 5 mV, and int1_pm and the noise
@@ -315,7 +323,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        Hz and Cb, Cls and Cgs from a charge deck (model/decks/int1_battery.sp)
      - int1_pm at every corner; the model's noise_battery_uv; the stand-in tests of int1_loop
        (gate holds, gate leakage, unheld gates) and of the battery's variance
-     - fixed: CI_STATUS_D4
+     - fixed: int1_pm 83.4 deg at worst, every corner; the model's battery noise 12 to 13 uV in Mode A
+       (CI run at aa82660)
    * - D5
      - int1_ratio with gp floating. A single step sees the PMOS's drain-gate capacitance scaled by
        the level-shift divider, while in band the loop sees all of it
@@ -324,7 +333,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        deck finds first, so the PMOS sits at its operating point; the drain-gate charge is read on
        the gp holds (cgd_ff) and a missing one refused
      - ci1_cs1_ratio at every corner, extracted; the stand-in tests of int1_ratio
-     - fixed: CI_STATUS_D5
+     - fixed: ci1_cs1_ratio 0.020 to 0.036 % (CI run at aa82660)
    * - D6
      - a level source of capacitors and switches alone settles the header's drop at a fixed mix
        of node voltages, not at a target. The simplest source, vb = vctl, leaves the header about
@@ -346,7 +355,8 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        L 1.5 for 0.15, fails model_match at tt for its own reason. With the new first integrator
        the old patch read sndr_a 70.5 dB at fs_hot (limit 66), and it is retired in the same change
      - the faults check of ``signoff run signoff/botdelta.toml`` (fails = "spec:model_match")
-     - fixed: CI_STATUS_G1
+     - fixed: the faults check passed, 3 of 3 caught (CI run at aa82660); model_match 27.67 % with
+       the patch at tt, Mode A (signoff sim on a patched copy)
    * - G2
      - signoff/pending's wire_loads: the phase lines, bs and bsb and the insides of bd_cmp, bd_dac
        and bd_clkgen carry no wire load; clk_bp_delay_min reads 0.55 ns at ff_hot against 0.5 ns
@@ -384,7 +394,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        transistor x1 outside it stays an error
      - tests/test_match.py (Score: a known answer, a replay that leaves at cycle 3, a transistor
        x1 past the reach, garbled inputs)
-     - fixed: CI_STATUS_W3
+     - fixed: the short tests pass (CI run at aa82660)
    * - W4
      - a slip in a drawn block reaches both sides of model_match, and a slip in bd_int2 moves no
        model row by the 13 dB needed
@@ -393,7 +403,7 @@ some corner or mode), low (a bench or a margin, no figure yet affected).
        stays schematic. Its figure was estimated by hand first: 14 % at tt, Mode A; measured
        27.7 % (docs/design-notes.md, Benches 34)
      - the faults check (model_match at tt)
-     - fixed: CI_STATUS_W4
+     - fixed: caught in the CI run at aa82660
    * - W5
      - drawing bd_int2 before the new fault lands kills the old one
      - medium

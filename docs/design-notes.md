@@ -178,6 +178,17 @@ sigma 0.50 / 1.32 mV (30 samples at tt), power at tt 34.7 / 4.40 uW (Mode A / B)
    regular-Vt W 1 / 2 L 0.15 2.57 %; lvt W 1 / 2 L 0.35 0.074 %; lvt W 2 / 4 L 0.35 0.084 %. Fix:
    lvt gates, W 1 / 2, L 0.35, for all eight battery switches a half.
 
+17. **R2 on the extracted block: int1_settle missed again (attempt 4).** The clean-clone CI run at
+   aa82660 reads 0.61 % at fs_hot, 0.50 % at ss_cold, 0.30 % at ff_hot, 0.26 % at tt and 0.083 % at
+   sf_cold in Mode A, and 0.11 % at fs_hot in Mode B (limit 0.1 %), against 0.074 % at worst on the
+   schematic (item 16's runs) and 0.43 % at worst on the cell of the third landing, extracted.
+   Copies of that run's fs_hot, Mode A deck with some of the extraction's wiring capacitors
+   removed (not kept): all of them 0.057 %, those on gpp, gpn and the battery's plates 0.39 %, on
+   the outputs and o2p, o2n 0.34 %, on sp and sn 0.50 %, on vctl and the CMFB nodes 0.59 %. No one
+   net sets it: the wiring's load as a whole lengthens the settling of phi2 by about half (0.057 %
+   to 0.61 % is T/tau from 7.5 to 5.1). Open, in signoff/pending: more gm per uA or less wiring on
+   the summing, gate and output nets; int1_settle is the row the plan's CI budget also names (G3).
+
 Figures of items 14 to 16: `signoff sim signoff/botdelta.toml BENCH --corner C --schematic -j 2` at
 each of the five corners on the cell of 808e013, before its layout was redrawn. int1_step:
 int1_gain 47.5 dB at worst (ss_cold, Mode A), int1_window 41.3 dB at worst (sf_cold, Mode A),
