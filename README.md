@@ -184,7 +184,10 @@ with nothing else on the machine; the limit is 45 minutes. Of that, `signoff run
 signoff/botdelta.toml` spent 1930 s on its rows and 217 s on its faults (1650 and 161 s at c9a192a,
 on the earlier first integrator). That run ended SIGNOFF PASS for signoff/bd_int1.toml and SIGNOFF
 FAIL for signoff/botdelta.toml, on int1_settle alone, which was not yet on signoff/pending; the
-results table is made from it. RERUN_LINE
+results table is made from it. The clean-clone CI run at eca7795, which adds int1_settle to
+signoff/pending and changes docs only, printed `ci: wall time 2322 s` (39 minutes; spec 1907 s,
+faults 213 s) and ended SIGNOFF PASS for bd_int1 and SIGNOFF OPEN for botdelta, int1_settle alone
+failing, with every figure in spec/values.csv equal to the run at aa82660. RERUN_LINE
 
 ## Tools the project needs
 
