@@ -187,7 +187,7 @@ FAIL for signoff/botdelta.toml, on int1_settle alone, which was not yet on signo
 results table is made from it. The clean-clone CI run at eca7795, which adds int1_settle to
 signoff/pending and changes docs only, printed `ci: wall time 2322 s` (39 minutes; spec 1907 s,
 faults 213 s) and ended SIGNOFF PASS for bd_int1 and SIGNOFF OPEN for botdelta, int1_settle alone
-failing, with every figure in spec/values.csv equal to the run at aa82660. RERUN_LINE
+failing, with every figure in spec/values.csv equal to the run at aa82660.
 
 ## Tools the project needs
 
