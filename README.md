@@ -138,13 +138,14 @@ slows phi2's settling; it stays on signoff/pending with its figures and cause (d
 bd_int1 17). int1_vocm has 0.3 mV of margin at fs_hot, Mode A, against 20.7 mV on the earlier
 cell. signoff/pending also lists one part of the specification not built, estimated wire loads
 on bd_mod's phase lines, bs and bsb and inside bd_cmp, bd_dac and bd_clkgen (wire_loads), and
-int1_window at the hot 1.7 V crossings, outside the locked corners.
+int1_window at 1.7 V and 85 C, outside the locked corners, where it fails with tt, fs and ff
+devices.
 
 The model refuses an input level at which x1 or x2 leaves the reach of its measured s(x) tables
 and gives that level no SNDR figure (docs/design-notes.md, Benches 18). At fs and ff with 1.7 V
 and 85 C, outside the locked corners, the model meets both SNDR rows (71.9 dB in Mode A and 76.6 dB
 in Mode B at worst), while int1_window misses there (21.4 dB at fs, Mode A; docs/design-notes.md,
-Crossings).
+Crossings); int1_window also fails with tt devices at 1.7 V and 85 C.
 
 Each planted fault is a patch that signoff applies to a copy of the project, and the check named
 beside it must then fail.

@@ -340,9 +340,10 @@ Layout of bd_int1 (layout/bd_int1.tcl; `make plots`):
 - int1_settle is unmet on the extracted bd_int1 in Mode A (0.61 % at fs_hot against 0.1 %; 0.074 %
   on the schematic), where the wiring's load slows phi2's settling (signoff/pending,
   docs/design-notes.md, bd_int1 17).
-- int1_window is met at the five locked corners but not at fs and ff with 1.7 V and 85 C, outside
-  them (21.4 and 23.8 dB in Mode A, docs/design-notes.md, Crossings), where the model still meets
-  sndr_a and sndr_b (71.9 and 76.6 dB at worst).
+- int1_window is met at the five locked corners but fails at 1.7 V and 85 C with tt, fs and ff
+  devices, outside them (21.4 and 23.8 dB in Mode A at fs and ff, docs/design-notes.md,
+  Crossings), where the model still meets sndr_a and sndr_b (71.9 and 76.6 dB at worst at fs and
+  ff).
 - The input, references and vcm are loaded by switched capacitors; their drivers must settle CS1's
   charge within phi1 and phi2 (half a clock period).
 - Not measured: reference current, PSRR, input-referred offset of the channel as a whole (the
